@@ -3,20 +3,31 @@ BUILD := build
 RTL := $(wildcard rtl/*.sv)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl test sim-dc sim-tri offset-300 clean
+.PHONY: all deps rtl gds test sim-dc sim-tri offset-300 tri-mc crossings clean
 
-all: rtl
+all: rtl gds
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 rtl: $(BUILD)/nintri_cosim.vvp
 
+gds: $(BUILD)/gds/comparator.gds
+
+$(BUILD)/gds/comparator.gds: layout/comparator.py
+	mkdir -p $(BUILD)/gds
+	$(PYTHON) layout/comparator.py $@
+
+# the layout's picture in doc/, committed
+doc/comparator_layout.png: layout/comparator.py
+	mkdir -p $(BUILD)/gds
+	$(PYTHON) layout/comparator.py $(BUILD)/gds/comparator.gds --png $@
+
 $(BUILD)/nintri_cosim.vvp: benches/nintri_cosim.sv $(RTL)
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $^
 
-test: deps rtl
+test: deps rtl gds
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -29,6 +40,39 @@ sim-tri: rtl
 # comparator offset at tt over 300 mismatch samples, outside CI
 offset-300:
 	signoff sim signoff/nintri.toml offset --corner tt --samples 300 --out $(BUILD)/offset-300
+
+# whole-circuit self-test at ss_cold over 5 fixed-seed mismatch samples, outside CI
+tri-mc: rtl
+	signoff sim benches/blocks/blocks.toml tri --corner ss_cold --samples 5 --out $(BUILD)/tri-mc
+
+# each block's shortest bench once at each crossing of benches/crossings.toml, outside CI:
+# offset over a few fixed-seed samples, ota, startup at both ramps, gen_step and start at both
+# pin levels, then tri at the worst crossing. A missed row stops nothing; rows missed or not measured, other than
+# those in signoff/pending, are listed in summary.txt and fail the target at the end.
+CROSSINGS := ff_cold_hv ff_hot_lv ss_cold_rclo ff_hot_rchi sf_cold fs_cold
+CROSS_CONFIG ?= benches/crossings.toml
+CROSS_OUT ?= $(BUILD)/crossings
+CROSS_SAMPLES ?= 10
+CROSS_WORST ?= ff_hot_rchi
+
+crossings: rtl
+	mkdir -p $(CROSS_OUT)
+	rm -f $(CROSS_OUT)/*.log
+	for c in $(CROSSINGS); do \
+	  signoff sim $(CROSS_CONFIG) offset --corner $$c --samples $(CROSS_SAMPLES) -j 2 \
+	    --out $(CROSS_OUT)/$$c/offset > $(CROSS_OUT)/$$c.offset.log 2>&1 || true; \
+	  signoff sim $(CROSS_CONFIG) ota startup gen_step start --corner $$c --samples 0 -j 2 \
+	    --out $(CROSS_OUT)/$$c/blocks > $(CROSS_OUT)/$$c.blocks.log 2>&1 || true; \
+	done
+	signoff sim $(CROSS_CONFIG) tri --corner $(CROSS_WORST) --samples 0 -j 2 \
+	  --out $(CROSS_OUT)/tri_$(CROSS_WORST) > $(CROSS_OUT)/tri_$(CROSS_WORST).log 2>&1 || true
+	sed -n 's/^nintri:spec:\([a-z_]*\).*/row \1,/p' signoff/pending > $(CROSS_OUT)/pending_rows.txt
+	for f in $(CROSS_OUT)/*.log; do grep -q "^row " $$f || echo "$$f: no row judged"; done \
+	  > $(CROSS_OUT)/summary.txt
+	grep -H "^row " $(CROSS_OUT)/*.log | grep -v ", met " \
+	  | grep -v -F -f $(CROSS_OUT)/pending_rows.txt >> $(CROSS_OUT)/summary.txt || true
+	grep -h "^row " $(CROSS_OUT)/*.log
+	if test -s $(CROSS_OUT)/summary.txt; then cat $(CROSS_OUT)/summary.txt; exit 1; fi
 
 clean:
 	rm -rf $(BUILD) spec

@@ -15,10 +15,6 @@ XMb2 pb inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.25 ad=10.44 as=10.44 p
 * loads, 10 uA x 64 k: outputs near 0.64 V, gain about 9
 XRa pa vss vss sky130_fd_pr__res_high_po w=1.41 l=276
 XRb pb vss vss sky130_fd_pr__res_high_po w=1.41 l=276
-* wire load
-Cw_pa pa vss 5f
-Cw_pb pb vss 5f
-Cw_tail tail vss 5f
 * strobe inverter, clkb low = evaluate
 XMci clkb cmpclk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcn clkb cmpclk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -27,18 +23,16 @@ XMcn clkb cmpclk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 XMlt lt clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMl1 x1 pa lt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMl2 x2 pb lt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMx1 s1 s2 x1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMx2 s2 s1 x2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMn1 s1 s2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMn2 s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cross pairs w 2: at w 1 they gave 1.8 mV of the ff_hot sigma, now 1.3
+XMx1 s1 s2 x1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMx2 s2 s1 x2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn1 s1 s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn2 s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reset to vss
 XMr1 s1 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMr2 s2 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMr3 x1 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMr4 x2 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* wire load
-Cw_s1 s1 vss 2f
-Cw_s2 s2 vss 2f
 * nor sr latch, q = nor(s2, qb), qb = nor(s1, q)
 XMq1 q1 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMq2 q qb q1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

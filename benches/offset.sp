@@ -17,7 +17,9 @@ Xdut inp inn cmpclk xib out vdd 0 comparator
 .control
 set num_threads=1
 save v(out) v(vdd)
-* trip point of vd = inp - inn within +/-20 mV, 11 halvings: 0.02 mV
+* trip point of vd = inp - inn within +/-20 mV, 11 halvings; every trial goes to
+* offset_trials.txt and model/blocks.py takes the trip point from them
+echo "vd_mv out_v vdd_v" > offset_trials.txt
 set lo = -0.02
 set hi = 0.02
 repeat 11
@@ -26,15 +28,15 @@ repeat 11
   alter vinn dc = $&vn
   tran 50p 100n
   let vo = v(out)[length(v(out)) - 1]
-  let vh = v(vdd)[0]/2
-  if vo gt vh
+  let vs = v(vdd)[0]
+  let vd_mv = mid*1000
+  echo "$&vd_mv $&vo $&vs" >> offset_trials.txt
+  if vo gt vs/2
     set hi = "$&mid"
   else
     set lo = "$&mid"
   end
   destroy all
 end
-let offset_mv = ($lo + $hi)/2*1000
-print offset_mv
 .endc
 .end

@@ -7,12 +7,15 @@ Cr vref 0 100p
 Vcm cm0 0 {vref/2}
 Rcm cm0 vcm 300k
 Ccm vcm 0 5p
+Vcmw cmw0 0 {vref/2}
+Rcmw cmw0 vcmw 120k
+Ccmw vcmw 0 1p
 Vcmi cmi0 0 {vref/2 + 0.006}
 Rcmi cmi0 vcmi 300k
 Ccmi vcmi 0 5p
 Vst st0 0 {vref/12}
-Rst st0 vstart 300k
-Cst vstart 0 2p
+Rst st0 vstart 37k
+Cst vstart 0 1p
 * switch states as dc levels
 Vp1 p1 0 0
 Vp2 p2 0 0
@@ -22,7 +25,7 @@ Ven en 0 {vdd}
 * bias sink, 5 ua
 Iib ib 0 5u
 Xota vcmi y out ib en vdd 0 ota
-Xint vref vcm vstart x out p1 p2 dir irst vdd 0 scint
+Xint vref vcmw vstart x out p1 p2 dir irst en vdd 0 scint
 * loop break at the ota's inverting input: l closes it at dc, c drives it at ac
 Lb x y 1e9
 Cb y ac1 1
@@ -53,54 +56,30 @@ XCdac4 vs4 0 sky130_fd_pr__cap_mim_m3_1 w=34.25 l=34.25
 .save v(x) v(y) v(out) v(out4) v(y4)
 .control
 set num_threads=1
-* loop gain: integrating, then unity-gain reset
-let pm = 180
-let ugf = 1e12
-let gdc = 1000
+set wr_singlescale
+set wr_vecnames
+* loop gain -v(x)/v(y), integrating then unity-gain reset; model/blocks.py reads both
 foreach rst 0 1
   alter virst dc = $rst*1.8
   ac dec 20 0.1 1e9
-  let t = -v(x)/v(y)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  meas ac fu when tdb=0 fall=1
-  meas ac ph find tph at=fu
-  meas ac g0 find tdb at=0.1
-  let pmr = 180 + ph
-  echo "config irst=$rst: ugf $&fu pm $&pmr dc gain $&g0"
-  if pmr lt pm
-    let pm = pmr
-  end
-  if fu lt ugf
-    let ugf = fu
-  end
-  if g0 lt gdc
-    let gdc = g0
-  end
+  let loop = -v(x)/v(y)
+  wrdata ota_loop_{$rst}.txt loop
   destroy
 end
-* open-loop gain at out = 0.08 .. 1.2 v
-let gmin = 1000
-let gmid = 0
+* open-loop gain with out held at 0.08 .. 1.2 V by the dc servo
+echo "vset_v out_v gain_re gain_im" > ota_range.txt
 foreach vo 0.08 0.1 0.2 0.4 0.6 0.8 1.0 1.1 1.2
   let vs = $vo - 0.606
   alter vset dc = vs
   op
   let o = v(out4)
-  echo "out $&o"
+  set outv = "$&o"
   ac lin 1 1 1
-  let g = db(v(out4)/v(y4))
+  let g = v(out4)/v(y4)
   let gr = real(g)
-  echo "open-loop gain $&gr"
-  if gr lt gmin
-    let gmin = gr
-  end
+  let gi = imag(g)
+  echo "$vo $outv $&gr $&gi" >> ota_range.txt
   destroy
 end
-let ugf_mhz = ugf/1e6
-echo "pm_deg = $&pm"
-echo "ugf_mhz = $&ugf_mhz"
-echo "gain_db = $&gdc"
-echo "gain_min_db = $&gmin"
 .endc
 .end

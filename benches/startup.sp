@@ -16,39 +16,14 @@ XPo ib_ota ib_ota so vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=
 * wire load
 Cwc ib_cmp 0 50f
 Cwo ib_ota 0 50f
-* ramp time, read back by the measurement
-Vtr tr 0 {tramp_us}
-Rtr tr 0 1meg
 .tran 2n {tstop} 0 10n
-.save i(vmc) i(vmo) v(tr)
+.save i(vmc) i(vmo) v(vdd)
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 run
-let i1 = i(vmc)
-let i2 = i(vmo)
-let n = length(i1) - 1
-let f1 = i1[n]
-let f2 = i2[n]
-let e1 = abs(i1 - f1)/abs(f1)
-let e2 = abs(i2 - f2)/abs(f2)
-let bad = (e1 gt 0.02) + (e2 gt 0.02)
-let tb = (bad gt 0)*time
-let tl = vecmax(tb)
-let t90 = 0.1e-6 + 0.9*v(tr)[0]*1e-6
-let s = (tl - t90)*1e6
-if s lt 0
-  let s = 0
-end
-if f1 lt 1e-6
-  let s = 999
-end
-if f2 lt 1e-6
-  let s = 999
-end
-let icmp_ua = f1*1e6
-let iota_ua = f2*1e6
-echo "settle_us = $&s"
-echo "icmp_ua = $&icmp_ua"
-echo "iota_ua = $&iota_ua"
+* model/blocks.py takes the settling time from the two branch currents and vdd
+wrdata startup_wave.txt i(vmc) i(vmo) v(vdd)
 .endc
 .end

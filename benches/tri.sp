@@ -20,8 +20,8 @@ xana vin vref smp smpt b7 b6 b5 b4 b3 b2 b1 b0 cmpclk tsel gen_en irst p1 p2 dir
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vref) v(smp) v(smpt) v(done) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xana.vcm) v(xana.vcmi) v(xana.vtri)
+save v(vdd) v(vref) v(smp) v(smpt) v(done) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xana.vcm) v(xana.vcmw) v(xana.vcmi) v(xana.vtri)
 tran 1n 19.5u 0 5n
-wrdata tri_wave.txt v(vdd) v(vref) v(smp) v(smpt) v(done) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xana.vcm) v(xana.vcmi) v(xana.vtri)
+wrdata tri_wave.txt v(vdd) v(vref) v(smp) v(smpt) v(done) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xana.vcm) v(xana.vcmw) v(xana.vcmi) v(xana.vtri)
 .endc
 .end

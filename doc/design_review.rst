@@ -110,3 +110,113 @@ signoff/pending.
        the verdict logic, which is not built yet.
      - tests/logic/tb_ctrl.sv short_pulse cases restart the preamble; the clearing rule
        stands in signoff/pending
+
+Review of the first whole-circuit runs
+--------------------------------------
+
+The tri, gen_step and crossing runs of commit 7f07cd2 were read as waveforms, and the
+generator's revised references were reviewed by hand (D1 to D5). The references were then
+built, and the plan as built went through one more review by reading, hand arithmetic and
+small ngspice decks of the reviewer's own (E1 to E5). Figures under "covered by" are from
+the CI run named in README.md, on the schematic with the comparator extracted from its
+layout, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - D1
+     - Cs's right plate charged to vcm, which the DAC's top plate kicks (-150 mV when the
+       self-test starts) and pumps. The analog step fell from 6.60 to 5.78 codes over
+       c0..c11 at ss_cold, and the first code step was 7 at both slow corners.
+     - no margin on step_max; a good part raises f_bit with 0.35 code of DNL
+     - The generator touches no node that a SAR switch touches. Cs's right plate charges
+       to vcmw, on a string of the generator's own (analog/refdiv.sp, analog/scint.sp).
+     - rows astep_min and astep_max (5.5 to 6.5 codes over c0..c11, every corner);
+       gen_step_min and gen_step_max (5.5 to 6.5 across a turn, 5 mismatch samples a
+       corner)
+   * - D2
+     - Cs draws 67 fC from its reference in every p1, the same sign for a whole ramp. Had
+       vcmw shared a string with vcmi, vcmi and the triangle would move 10.6 mV, giving
+       steps of 6.67 to 7.11 codes after a turn.
+     - would break the analog step and the range budget
+     - vcmi keeps a string that carries no switched charge. vcmw = vref/2 is a 122 kohm
+       tap (141 kohm at high resistance) with 0.9 pF on a string of its own, shared with
+       nothing but vstart.
+     - rows gen_step_min, gen_step_max and gen_walk across a turn, with mismatch
+   * - D3
+     - vstart was an undecoupled tap of the vcm string and followed vcm's kick: c0 was 25
+       at tt with the input pin at 0 V when test rose, and 18 with it at 1.2 V.
+     - start code 17 to 25: the range budget broken, BIT on a good part at the walk's
+       extremes
+     - vstart = vref/12 is a 37 kohm tap of the generator's string with 1.0 pF. While the
+       generator is powered down, scint parks vg on vcmw, so Ci already holds
+       vcmw - vstart and the OTA's wake-up draws about 15 fC from vstart, not 1.4 pC.
+     - start bench (references, bias, OTA, integrator, sampler and DAC through a
+       conversion of the pin, the preamble and c0), row start_level: 20 to 22 codes with
+       the pin at 0 V and at 1.2 V, every corner
+   * - D4
+     - A triangle tap with a 2.3 us time constant would still be 32 mV short at c0, giving
+       first steps of 8.4 and 7.5 codes.
+     - first steps out of the window
+     - Every tap that sets the triangle settles to 0.1 LSB within 4 us of vref reaching
+       90 %. vcmw's decoupling was cut from 3.6 to 0.9 pF to meet it, because vg's 2.4 pF
+       adds to it in conversion mode (doc/failures.md).
+     - row gen_tap_settle (at most 4 us, from the start bench, both pin levels, every
+       corner)
+   * - D5
+     - The kick residue allowed at the sampling instant has the previous step's sign, so
+       the first step after a turn loses 0.2 code.
+     - minor: outside the plan's 6 +/- 0.25
+     - The step budget carries 0.2 code at a turn.
+     - gen_step rows across a turn (turn_up_code and turn_down_code are printed)
+   * - E1
+     - Without a dummy on Cs's right plate, half of the right-plate switch's channel charge
+       (about 0.5 fC) stays on Cs: +0.044 code a step. Added to the designed +0.031 and a
+       3-sigma OTA offset, the walk reaches 0.115 and the third-period top clips at 255.
+     - would break selftest_pass for an OTA offset above about 1.3 sigma
+     - Not reproduced as a net walk. The dummy was removed because, with it, the net
+       injection of all the switches together walked -0.047 code a step at tt: removing it
+       brings the net injection near zero. The walk of the whole integrator, with its own
+       OTA offset, is measured over 20 mismatch runs and held at -0.02 to +0.08.
+     - row gen_walk (4 corners, 5 samples each); the model's code_min and code_max check,
+       listed in signoff/pending under model
+   * - E2
+     - In the reviewer's deck, waking the OTA kicked vcmi by 45 to 70 mV through the input
+       pair and pulled vstart through Ci, so the start level came out 90 to 96 mV.
+     - would break the start-level budget
+     - Not reproduced on the circuit. Its OTA cuts its tail by pulling the bias line to
+       vdd, and vstart's tap settles in the conversion between wake-up and irst falling.
+       The start bench reads vstart within 0.7 mV of 100 mV when irst falls, and the start
+       level at 21.1 to 21.6 codes at the four corners and the six crossings.
+     - rows start_level and gen_tap_settle; doc/corners.md
+   * - E3
+     - The plan's code range leaves out the comparator's offset at the bottom: at a walk of
+       -0.02 the third-period bottom is 79.75 mV, 17 codes, or 15 with 2 codes of offset.
+     - low: a range claim
+     - The measured walk lies between +0.006 and +0.067 code a step over 20 mismatch runs,
+       so the bottom rises. The model's range check will take the comparator's offset from
+       its block run.
+     - row gen_walk; the model's code_min check, listed in signoff/pending under model
+   * - E4
+     - The plan's step budget listed the vcmw kick residue as 0.05 code, while 21 mV
+       through Cs/Ci is 0.105 code, and the turn's 0.2 code was not in the total.
+     - low: the 5 to 7 limit still holds
+     - The budget is 6 +/- 0.35 codes of analog step (6 +/- 0.45 at a turn) and 6 +/- 0.85
+       codes of code step.
+     - rows astep_min, astep_max, gen_step_min and gen_step_max at 5.5 to 6.5
+   * - E5
+     - A low pulse on test shorter than one clock can fall between two samples of the
+       synchroniser, so the old verdict stays.
+     - low: a stale verdict
+     - The pin is sampled at every rising clock, and a low seen there, however short, is
+       held as a rising edge until the next ph0 and restarts the preamble (C3). A pulse
+       shorter than a clock period can fall between two samples, so the datasheet will give
+       test a minimum low time of two clocks.
+     - tests/logic/tb_ctrl.sv short_pulse cases (lows of 4 and 5 clocks); the datasheet is
+       listed in signoff/pending

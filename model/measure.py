@@ -1,4 +1,4 @@
-"""Codes, DC error and code steps from the whole-circuit waveforms (ngspice wrdata files)."""
+"""Codes, DC error, code and analog steps, generator start and steps (ngspice wrdata files)."""
 
 import argparse
 import bisect
@@ -10,6 +10,8 @@ BITS = ["c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0"]
 CONVERSION_S = 1.0e-6
 CODE_READ_DELAY_S = 50e-9
 FIRST_CONVERSIONS = 12
+CS_OVER_CI = 6 / 256
+SETTLE_LSB = 0.1
 
 
 class WaveError(Exception):
@@ -143,9 +145,112 @@ def code_steps(rows, count=FIRST_CONVERSIONS):
     return min(steps), max(steps), sum(steps) / len(steps), codes
 
 
+def lsb_at(wave, when):
+    need(wave, "vref")
+    vref = value_at(wave, "vref", when)
+    if vref <= 0:
+        raise WaveError(f"reference not up at {when:.3e} s")
+    return vref / 256
+
+
+def analog_steps(wave, rows, count=FIRST_CONVERSIONS):
+    """vtri at the sampling instants of the first `count` conversions with done, and its
+    differences in codes of vref/256."""
+    need(wave, "vtri")
+    instants = [row["sampled"] for row in rows if row["done"]]
+    if len(instants) < count:
+        raise WaveError(f"{len(instants)} conversions with done, {count} needed")
+    levels = [value_at(wave, "vtri", when) / lsb_at(wave, when) for when in instants[:count]]
+    steps = [later - earlier for earlier, later in zip(levels, levels[1:])]
+    return min(steps), max(steps), steps, levels
+
+
+def start_level(wave):
+    """vtri in codes at the sampling instant of c0, the second sample after irst falls;
+    vstart when irst falls; each generator tap's settling to 0.1 LSB after vref reaches
+    90 %, judged against its value when gen_en rises."""
+    need(wave, "irst", "gen_en", "vtri", "vstart", "vcmw", "vcmi", "vref")
+    released = edges(wave, "irst", rising=False)
+    woken = edges(wave, "gen_en", rising=True)
+    if len(released) != 1 or len(woken) != 1:
+        raise WaveError(f"{len(woken)} rises of gen_en and {len(released)} falls of irst, one each needed")
+    instants = [when for when in edges(wave, "smpt", rising=False) if when > released[0]]
+    if len(instants) < 2:
+        raise WaveError(f"{len(instants)} samples after irst falls, 2 needed")
+    c0 = instants[1]
+    figures = {
+        "start_code": value_at(wave, "vtri", c0) / lsb_at(wave, c0),
+        "vstart_mv": 1000 * value_at(wave, "vstart", released[0]),
+    }
+    quiet = woken[0]
+    time, vref = wave["time"], wave["vref"]
+    final = value_at(wave, "vref", quiet)
+    rise = next((t for t, v in zip(time, vref) if v >= 0.9 * final), None)
+    if rise is None or rise >= quiet:
+        raise WaveError("vref does not reach 90 % before gen_en rises")
+    band = SETTLE_LSB * final / 256
+    worst = 0.0
+    for tap in ("vcmi", "vcmw", "vstart"):
+        settled = value_at(wave, tap, quiet)
+        last_out = rise
+        for when, level in zip(time, wave[tap]):
+            if rise <= when <= quiet and abs(level - settled) > band:
+                last_out = when
+        figures[f"settle_{tap}_us"] = (last_out - rise) * 1e6
+        worst = max(worst, last_out - rise)
+    figures["settle_us"] = worst * 1e6
+    return figures
+
+
+def generator_steps(wave, up=6, down=6):
+    """Analog steps of the integrator: vtri between the sampling instants around each p1
+    pulse, signed by dir at that pulse, in codes; `up` steps up then `down` steps down.
+    walk_code is the settled walk: vcmw at each p1's end is taken back to its rest value
+    (at the first sample, before any p1), as it is over a whole period."""
+    need(wave, "smpt", "p1", "dir", "vtri", "vcmw", "vref")
+    instants = edges(wave, "smpt", rising=False)
+    pulses = list(zip(edges(wave, "p1", rising=True), edges(wave, "p1", rising=False)))
+    if not instants or not pulses or pulses[0][0] < instants[0]:
+        raise WaveError("no sample before the first p1")
+    rest = value_at(wave, "vcmw", instants[0])
+    steps, directions, vcmw_p1 = [], [], []
+    for start, end in pulses:
+        before = [when for when in instants if when < start]
+        after = [when for when in instants if when > end]
+        if not after:
+            break
+        a, b = before[-1], after[0]
+        if b < a + 0.5 * CONVERSION_S or b > a + 1.5 * CONVERSION_S:
+            raise WaveError(f"samples around the p1 at {start:.3e} s are not one conversion apart")
+        supply = value_at(wave, "vdd", start)
+        directions.append(1 if value_at(wave, "dir", start) > supply / 2 else -1)
+        steps.append((value_at(wave, "vtri", b) - value_at(wave, "vtri", a)) / lsb_at(wave, b))
+        vcmw_p1.append(value_at(wave, "vcmw", end))
+    if directions != [1] * up + [-1] * down:
+        raise WaveError(f"steps run {directions}, {up} up then {down} down needed")
+    lsb = lsb_at(wave, instants[0])
+    ups = [step for step, sign in zip(steps, directions) if sign > 0]
+    downs = [step for step, sign in zip(steps, directions) if sign < 0]
+    up_code = sum(ups) / len(ups)
+    down_code = sum(downs) / len(downs)
+    walk_raw = (up_code + down_code) / 2
+    offset = sum(vcmw_p1) / len(vcmw_p1) - rest
+    return {
+        "step_min_code": min(abs(step) for step in steps),
+        "step_max_code": max(abs(step) for step in steps),
+        "up_code": up_code,
+        "down_code": down_code,
+        "turn_up_code": ups[-1],
+        "turn_down_code": -downs[0],
+        "walk_raw_code": walk_raw,
+        "walk_code": walk_raw + CS_OVER_CI * offset / lsb,
+        "vcmw_pump_mv": 1000 * offset,
+    }, steps
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["dc", "tri"])
+    parser.add_argument("bench", choices=["dc", "tri", "start", "gen_step"])
     parser.add_argument("wave", nargs="?", help="wrdata file (default: BENCH_wave.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     path = args.wave or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}_wave.txt")
@@ -156,19 +261,34 @@ def main(argv=None):
             for sampled, vin, ideal, code in report:
                 print(f"sampled at {sampled * 1e6:.3f} us: vin {vin:.5f} V, ideal {ideal}, code {code}")
             print(f"err_lsb = {worst}")
-        else:
+        elif args.bench == "tri":
             rows = conversions(wave)
-            need(wave, "vcm", "vcmi", "vtri")
+            need(wave, "vcm", "vcmw", "vcmi", "vtri")
             for number, row in enumerate(rows):
                 sampled = row["sampled"]
                 print(f"conversion {number} sampled at {sampled * 1e6:.3f} us: "
-                      f"vcm {value_at(wave, 'vcm', sampled):.5f} V, vcmi {value_at(wave, 'vcmi', sampled):.5f} V, "
+                      f"vcm {value_at(wave, 'vcm', sampled):.5f} V, vcmw {value_at(wave, 'vcmw', sampled):.5f} V, "
+                      f"vcmi {value_at(wave, 'vcmi', sampled):.5f} V, "
                       f"vtri {value_at(wave, 'vtri', sampled):.5f} V, code {row['code']}, done {int(row['done'])}")
             low, high, mean, codes = code_steps(rows)
             print("codes c0 to c11: " + " ".join(str(code) for code in codes))
             print(f"step_min = {low}")
             print(f"step_max = {high}")
             print(f"step_mean = {mean:.4f}")
+            print(f"start_code = {codes[0]}")
+            alow, ahigh, asteps, levels = analog_steps(wave, rows)
+            print("analog steps c0 to c11: " + " ".join(f"{step:.3f}" for step in asteps))
+            print(f"start_level = {levels[0]:.4f}")
+            print(f"astep_min = {alow:.4f}")
+            print(f"astep_max = {ahigh:.4f}")
+        elif args.bench == "start":
+            for name, value in start_level(wave).items():
+                print(f"{name} = {value:.4f}")
+        else:
+            figures, steps = generator_steps(wave)
+            print("steps: " + " ".join(f"{step:.4f}" for step in steps))
+            for name, value in figures.items():
+                print(f"{name} = {value:.5f}")
     except WaveError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from model import measure
-from tests.wavesynth import write_wave
+from tests.wavesynth import write_gen_wave, write_start_wave, write_wave
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -116,3 +116,217 @@ def test_main_prints_figures(tmp_path, capsys):
     assert measure.main(["tri", str(path)]) == 0
     out = capsys.readouterr().out
     assert "step_min = 6" in out and "step_max = 6" in out and "step_mean = 6.0000" in out
+
+
+def tri_levels(steps, start=0.1, vref=1.2):
+    lsb = vref / 256
+    levels = [start]
+    for step in steps:
+        levels.append(levels[-1] + step * lsb)
+    return levels
+
+
+def tri_wave(tmp_path, steps, vref=1.2):
+    """Two preamble conversions, then c0 to c11 carrying done; vtri as given from c0."""
+    levels = tri_levels(steps, vref=vref)
+    codes = [int(level / (vref / 256)) for level in levels]
+    results = [(128, False), (21, False)] + [(code, True) for code in codes]
+    path = write_wave(tmp_path / "tri_wave.txt", results, vref=vref, vtri=[0.606, 0.1] + levels)
+    return measure.read_wave(path)
+
+
+def test_analog_steps_known_answer(tmp_path):
+    wave = tri_wave(tmp_path, [6.0] * 11)
+    low, high, steps, levels = measure.analog_steps(wave, measure.conversions(wave))
+    assert len(steps) == 11
+    assert low == pytest.approx(6.0, abs=1e-6) and high == pytest.approx(6.0, abs=1e-6)
+    assert levels[0] == pytest.approx(0.1 / (1.2 / 256))
+
+
+def test_analog_steps_twice_the_slope(tmp_path):
+    wave = tri_wave(tmp_path, [12.0] * 11)
+    low, high, _, _ = measure.analog_steps(wave, measure.conversions(wave))
+    assert (low, high) == (pytest.approx(12.0, abs=1e-6), pytest.approx(12.0, abs=1e-6))
+
+
+def test_analog_steps_in_codes_of_the_reference(tmp_path):
+    wave = tri_wave(tmp_path, [6.0] * 11, vref=0.6)
+    low, high, _, _ = measure.analog_steps(wave, measure.conversions(wave))
+    assert low == pytest.approx(6.0, abs=1e-6)
+    wave["vref"] = [2 * value for value in wave["vref"]]
+    low, _, _, _ = measure.analog_steps(wave, measure.conversions(wave))
+    assert low == pytest.approx(3.0, abs=1e-6)
+
+
+def test_analog_steps_downward_sign(tmp_path):
+    steps = [-6.0] * 11
+    levels = tri_levels(steps, start=1.0)
+    codes = [int(level / (1.2 / 256)) for level in levels]
+    path = write_wave(tmp_path / "w.txt", [(code, True) for code in codes], vtri=levels)
+    wave = measure.read_wave(path)
+    low, high, _, _ = measure.analog_steps(wave, measure.conversions(wave))
+    assert (low, high) == (pytest.approx(-6.0, abs=1e-6), pytest.approx(-6.0, abs=1e-6))
+
+
+@pytest.mark.parametrize("steps", [
+    [5.6] + [6.0] * 9 + [6.4],
+    [6.4] + [6.0] * 9 + [5.6],
+])
+def test_analog_steps_extremes_in_either_order(tmp_path, steps):
+    wave = tri_wave(tmp_path, steps)
+    low, high, _, _ = measure.analog_steps(wave, measure.conversions(wave))
+    assert low == pytest.approx(5.6, abs=1e-6) and high == pytest.approx(6.4, abs=1e-6)
+
+
+def test_analog_steps_need_twelve_samples(tmp_path):
+    levels = tri_levels([6.0] * 10)
+    path = write_wave(tmp_path / "w.txt", [(21, True)] * 11, vtri=levels)
+    wave = measure.read_wave(path)
+    with pytest.raises(measure.WaveError):
+        measure.analog_steps(wave, measure.conversions(wave))
+
+
+def test_analog_steps_need_vtri(tmp_path):
+    wave = tri_wave(tmp_path, [6.0] * 11)
+    del wave["vtri"]
+    with pytest.raises(measure.WaveError):
+        measure.analog_steps(wave, measure.conversions(wave))
+
+
+def test_tri_prints_analog_steps_and_start(tmp_path, capsys):
+    tri_wave(tmp_path, [5.8] + [6.0] * 10)
+    assert measure.main(["tri", str(tmp_path / "tri_wave.txt")]) == 0
+    out = capsys.readouterr().out
+    assert "astep_min = 5.8000" in out and "astep_max = 6.0000" in out
+    assert "start_code = 21" in out
+
+
+def start_figures(tmp_path, **options):
+    path = write_start_wave(tmp_path / "start_wave.txt", **options)
+    return measure.start_level(measure.read_wave(path))
+
+
+def test_start_level_known_answer(tmp_path):
+    figures = start_figures(tmp_path)
+    assert figures["start_code"] == pytest.approx(0.1 / (1.2 / 256), abs=1e-6)
+    assert figures["vstart_mv"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_start_level_reads_c0_not_c_1(tmp_path):
+    figures = start_figures(tmp_path, vtri_c_1=0.1, vtri_c0=0.2)
+    assert figures["start_code"] == pytest.approx(0.2 / (1.2 / 256), abs=1e-6)
+
+
+def test_start_level_in_codes_of_the_reference(tmp_path):
+    figures = start_figures(tmp_path, vref=0.6)
+    assert figures["start_code"] == pytest.approx(0.1 / (0.6 / 256), abs=1e-6)
+
+
+def settle_expected(tau, final):
+    band = measure.SETTLE_LSB * 1.2 / 256
+    return max(tau * math.log(final / band) - 0.9e-6, 0.0) * 1e6
+
+
+@pytest.mark.parametrize("taus", [
+    {"vcmi": 0.3e-6, "vcmw": 0.5e-6, "vstart": 0.05e-6},
+    {"vcmi": 0.5e-6, "vcmw": 0.3e-6, "vstart": 0.05e-6},
+])
+def test_start_settling_worst_in_either_order(tmp_path, taus):
+    figures = start_figures(tmp_path, taus=taus)
+    expect_vcmi = settle_expected(taus["vcmi"], 0.606)
+    expect_vcmw = settle_expected(taus["vcmw"], 0.6)
+    assert figures["settle_vcmi_us"] == pytest.approx(expect_vcmi, abs=0.01)
+    assert figures["settle_vcmw_us"] == pytest.approx(expect_vcmw, abs=0.01)
+    assert figures["settle_vstart_us"] == pytest.approx(0.0, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(max(expect_vcmi, expect_vcmw), abs=0.01)
+
+
+def test_start_needs_irst_falling(tmp_path):
+    wave = measure.read_wave(write_start_wave(tmp_path / "w.txt"))
+    wave["irst"] = [0.0 for _ in wave["irst"]]
+    with pytest.raises(measure.WaveError):
+        measure.start_level(wave)
+
+
+def test_start_missing_and_garbled_fail(tmp_path):
+    assert measure.main(["start", str(tmp_path / "absent.txt")]) == 1
+    assert measure.main(["start", str(CASES / "garbled_wave.txt")]) == 1
+    path = write_start_wave(tmp_path / "w.txt")
+    wave = measure.read_wave(path)
+    del wave["vstart"]
+    with pytest.raises(measure.WaveError):
+        measure.start_level(wave)
+
+
+def gen_figures(tmp_path, steps, **options):
+    path = write_gen_wave(tmp_path / "gen_step_wave.txt", steps, **options)
+    return measure.generator_steps(measure.read_wave(path))
+
+
+def test_gen_steps_known_answer(tmp_path):
+    figures, steps = gen_figures(tmp_path, [6.0] * 6 + [-6.0] * 6)
+    assert steps == pytest.approx([6.0] * 6 + [-6.0] * 6, abs=1e-6)
+    assert figures["step_min_code"] == pytest.approx(6.0, abs=1e-6)
+    assert figures["step_max_code"] == pytest.approx(6.0, abs=1e-6)
+    assert figures["walk_code"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_gen_steps_twice_the_step(tmp_path):
+    figures, _ = gen_figures(tmp_path, [12.0] * 6 + [-12.0] * 6)
+    assert figures["step_min_code"] == pytest.approx(12.0, abs=1e-6)
+
+
+def test_gen_walk_sign(tmp_path):
+    figures, _ = gen_figures(tmp_path, [6.05] * 6 + [-5.95] * 6)
+    assert figures["walk_raw_code"] == pytest.approx(0.05, abs=1e-6)
+    assert figures["walk_code"] == pytest.approx(0.05, abs=1e-6)
+    figures, _ = gen_figures(tmp_path, [5.95] * 6 + [-6.05] * 6)
+    assert figures["walk_code"] == pytest.approx(-0.05, abs=1e-6)
+
+
+def test_gen_walk_takes_vcmw_back_to_rest(tmp_path):
+    # vcmw 10 mV high in every p1: each step loses (6/256)(10 mV), the settled walk does not
+    shift = 6 / 256 * 0.010 / (1.2 / 256)
+    steps = [6.0 - shift] * 6 + [-6.0 - shift] * 6
+    dirs = [1] * 6 + [-1] * 6
+    figures, _ = gen_figures(tmp_path, steps, dir_pattern=dirs, vcmw_p1=0.0)
+    assert figures["walk_code"] == pytest.approx(-shift, abs=1e-6)
+    path = write_gen_wave(tmp_path / "w.txt", steps, dir_pattern=dirs)
+    wave = measure.read_wave(path)
+    inside = [0.3e-6 <= when % 1e-6 <= 0.55e-6 and 2e-6 <= when < 14e-6 for when in wave["time"]]
+    wave["vcmw"] = [0.6 + (0.010 if flag else 0.0) for flag in inside]
+    figures, _ = measure.generator_steps(wave)
+    assert figures["walk_raw_code"] == pytest.approx(-shift, abs=1e-6)
+    assert figures["walk_code"] == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("steps", [
+    [5.6] + [6.0] * 5 + [-6.0] * 5 + [-6.4],
+    [6.4] + [6.0] * 5 + [-6.0] * 5 + [-5.6],
+])
+def test_gen_steps_extremes_in_either_order(tmp_path, steps):
+    figures, _ = gen_figures(tmp_path, steps)
+    assert figures["step_min_code"] == pytest.approx(5.6, abs=1e-6)
+    assert figures["step_max_code"] == pytest.approx(6.4, abs=1e-6)
+
+
+def test_gen_steps_need_six_up_then_six_down(tmp_path):
+    with pytest.raises(measure.WaveError):
+        gen_figures(tmp_path, [6.0] * 5 + [-6.0] * 7)
+
+
+def test_gen_steps_missing_and_garbled_fail(tmp_path):
+    assert measure.main(["gen_step", str(tmp_path / "absent.txt")]) == 1
+    assert measure.main(["gen_step", str(CASES / "garbled_wave.txt")]) == 1
+    wave = measure.read_wave(write_gen_wave(tmp_path / "w.txt", [6.0] * 6 + [-6.0] * 6))
+    del wave["vcmw"]
+    with pytest.raises(measure.WaveError):
+        measure.generator_steps(wave)
+
+
+def test_gen_step_prints_figures(tmp_path, capsys):
+    write_gen_wave(tmp_path / "gen_step_wave.txt", [6.1] * 6 + [-5.9] * 6)
+    assert measure.main(["gen_step", str(tmp_path / "gen_step_wave.txt")]) == 0
+    out = capsys.readouterr().out
+    assert "step_min_code = 5.90000" in out and "step_max_code = 6.10000" in out
+    assert "walk_code = 0.10000" in out

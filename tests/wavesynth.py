@@ -20,8 +20,9 @@ def sample(points, when):
     return points[-1][1]
 
 
-def write_wave(path, results, vin=None, vref=1.2, first=5.3e-6, extra=2e-7):
-    """results: (code, done) a conversion; the code appears at the ph0 that ends it."""
+def write_wave(path, results, vin=None, vref=1.2, first=5.3e-6, extra=2e-7, vtri=None):
+    """results: (code, done) a conversion; the code appears at the ph0 that ends it.
+    vtri: the triangle's level a conversion, held from its start (default: the input)."""
     count = len(results)
     stop = first + count * 1e-6 + extra
     smpt = logic([(first + k * 1e-6, first + k * 1e-6 + 150e-9) for k in range(count)], 0.0, stop)
@@ -37,15 +38,92 @@ def write_wave(path, results, vin=None, vref=1.2, first=5.3e-6, extra=2e-7):
         bits.append(logic(high, 0.0, stop))
     grid = sorted({round(t, 13) for series in [smpt, done] + bits for t, _ in series}
                   | {round(k * 5e-9, 13) for k in range(int(stop / 5e-9) + 1)})
-    names = ["time", "v(vdd)", "v(vin_src)", "v(vref_src)", "v(smpt)", "v(done)"]
+    names = ["time", "v(vdd)", "v(vin_src)", "v(vref_src)", "v(vref)", "v(smpt)", "v(done)"]
     names += [f"v(c{bit})" for bit in range(7, -1, -1)]
-    names += ["v(xana.vcm)", "v(xana.vcmi)", "v(xana.vtri)"]
+    names += ["v(xana.vcm)", "v(xana.vcmw)", "v(xana.vcmi)", "v(xana.vtri)"]
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         for when in grid:
             level = vin(when) if vin else 0.6
-            row = [when, VDD, level, vref, sample(smpt, when), sample(done, when)]
+            row = [when, VDD, level, vref, vref, sample(smpt, when), sample(done, when)]
             row += [sample(series, when) for series in bits]
-            row += [0.6, 0.606, level]
+            if vtri:
+                index = min(max(int((when - first) // 1e-6), 0), len(vtri) - 1)
+                row += [0.6, 0.6, 0.606, vtri[index]]
+            else:
+                row += [0.6, 0.6, 0.606, level]
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
     return path
+
+
+def write_table(path, names, columns, step=5e-9, stop=None):
+    """A wrdata file of the named columns, each a function of time, on a uniform grid."""
+    count = int(round(stop / step)) + 1
+    with open(path, "w") as handle:
+        handle.write("time " + " ".join(names) + "\n")
+        for k in range(count):
+            when = k * step
+            handle.write(" ".join(f"{value:.9e}" for value in [when] + [f(when) for f in columns]) + "\n")
+    return path
+
+
+def pulses(intervals):
+    """A logic level, high inside each (rise, fall) interval, with 200 ps edges."""
+    points = logic(intervals, 0.0, 1.0)
+    return lambda when: sample(points, when)
+
+
+def write_start_wave(path, vtri_c_1=0.09, vtri_c0=0.1, vref=1.2, vstart=0.1, taus=None):
+    """Generator start: vref ramps in 1 us, gen_en rises at 6.3 us, irst falls at 7.3 us;
+    samples at 5.45, 6.45, 7.45 (c-1) and 8.45 us (c0); each tap approaches its level with
+    its own time constant from t = 0."""
+    import math
+    taus = taus or {"vcmi": 0.3e-6, "vcmw": 0.5e-6, "vstart": 0.05e-6}
+    finals = {"vcmi": 0.606, "vcmw": 0.6, "vstart": vstart}
+    smpt = pulses([(0.0, 5.45e-6)] + [(k * 1e-6, k * 1e-6 + 0.15e-6) for k in (6.3, 7.3, 8.3)])
+    gen_en = pulses([(6.3e-6, 9e-6)])
+    irst = pulses([(0.0, 7.3e-6)])
+
+    def tap(name):
+        return lambda when: finals[name] * (1 - math.exp(-when / taus[name]))
+
+    def tri(when):
+        return 0.0 if when < 6.3e-6 else (0.606 if when < 7.3e-6 else (vtri_c_1 if when < 8.2e-6 else vtri_c0))
+
+    columns = [lambda when: VDD, lambda when: vref * min(when / 1e-6, 1.0), smpt, irst, gen_en, tri,
+               tap("vstart"), tap("vcmw"), tap("vcmi")]
+    names = ["v(vdd)", "v(vref)", "v(smpt)", "v(irst)", "v(gen_en)", "v(vtri)", "v(vstart)", "v(vcmw)", "v(vcmi)"]
+    return write_table(path, names, columns, stop=8.5e-6)
+
+
+def write_gen_wave(path, steps, vref=1.2, vtri0=0.1, vcmw_rest=0.6, vcmw_p1=0.0, dir_pattern=None):
+    """Generator steps: samples at k + 0.15 us, p1 over k + 0.3..0.5 us for conversions 2 on,
+    one a step; vtri moves by each step (codes of vref/256) in that conversion's p2; vcmw sits
+    at its rest value and at rest + vcmw_p1 * direction from each p1 to 50 ns after it."""
+    lsb = vref / 256
+    count = len(steps)
+    directions = dir_pattern or [1 if step > 0 else -1 for step in steps]
+    smpt = pulses([(k * 1e-6, k * 1e-6 + 0.15e-6) for k in range(count + 3)])
+    p1 = pulses([((k + 2) * 1e-6 + 0.3e-6, (k + 2) * 1e-6 + 0.5e-6) for k in range(count)])
+    high = [((k + 2) * 1e-6 + 0.05e-6, (k + 3) * 1e-6 + 0.05e-6) for k, sign in enumerate(directions) if sign > 0]
+    direction = pulses(high)
+    levels = [vtri0]
+    for step in steps:
+        levels.append(levels[-1] + step * lsb)
+
+    def tri(when):
+        k = int(when // 1e-6) - 2
+        if k < 0:
+            return levels[0]
+        if k >= count:
+            return levels[-1]
+        return levels[k + 1] if when - (k + 2) * 1e-6 >= 0.7e-6 else levels[k]
+
+    def vcmw(when):
+        k = int(when // 1e-6) - 2
+        inside = 0 <= k < count and 0.3e-6 <= when - (k + 2) * 1e-6 <= 0.55e-6
+        return vcmw_rest + (vcmw_p1 * directions[k] if inside else 0.0)
+
+    columns = [lambda when: VDD, smpt, p1, direction, tri, lambda when: 0.606, vcmw, lambda when: vref]
+    names = ["v(vdd)", "v(smpt)", "v(p1)", "v(dir)", "v(vtri)", "v(vg)", "v(vcmw)", "v(vref)"]
+    return write_table(path, names, columns, stop=(count + 2) * 1e-6 + 0.2e-6)

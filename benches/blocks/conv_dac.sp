@@ -9,7 +9,7 @@ Rrs vrs vref 50
 Cpin vref 0 100p
 Vqref vref vrefd 0
 
-Xref vref vcm vcmi vstart 0 refdiv
+Xref vref vcm vcmw vcmi vstart 0 refdiv
 
 * conversion 1 samples vcm (injection), conversion 2 samples 0.05 V (msb settling)
 Vins vins 0 pwl(0 0.6 500n 0.6 510n 0.05)

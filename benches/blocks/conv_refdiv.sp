@@ -4,7 +4,7 @@ Vsrc vsrc 0 pwl(0 0 1u {vref})
 Rsrc vsrc vref 50
 Cpin vref 0 100p
 
-Xdut vref vcm vcmi vstart 0 refdiv
+Xdut vref vcm vcmw vcmi vstart 0 refdiv
 
 * next stage: ota gate on vcmi, switched users on vcm, Ci reset on vstart not connected here
 Cg_vcmi vcmi 0 50f

@@ -4,15 +4,15 @@ Vdd vdd 0 {vdd}
 Vr vr0 0 {vref}
 Rr vr0 vref 50
 Cr vref 0 100p
-Xref vref vcm vcmi vstart 0 refdiv
+Xref vref vcm vcmw vcmi vstart 0 refdiv
 Xb ib_cmp ib_ota gen_en vdd 0 bias
 * comparator's bias diode
 XPc ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xota vcmi vg out ib_ota gen_en vdd 0 ota
-Xint vref vcm vstart vg out p1 p2 dir irst vdd 0 scint
+Xota vcmi vg vtri ib_ota gen_en vdd 0 ota
+Xint vref vcmw vstart vg vtri p1 p2 dir irst gen_en vdd 0 scint
 Rvin vin0 vin 1k
 Vin vin0 0 0.5
-Xsam vin out vs tsel smpt top rep vcm vdd 0 sampler
+Xsam vin vtri vs tsel smpt top rep vcm vdd 0 sampler
 Xdac vs vref top rep b7 b6 b5 b4 b3 b2 b1 b0 smp vdd 0 cdac
 * controls: 200 ps edges, 10 MHz phases; reset in c-2, irst falls at c-1 ph0; track from t = 0
 Vgen gen_en 0 {vdd}
@@ -34,62 +34,12 @@ Vb5 b5 0 pwl(0.0n 0 4200.0n 0 4200.2n {vdd} 13200.0n {vdd} 13200.2n 0)
 Vb6 b6 0 0
 Vb7 b7 0 pwl(0.0n 0 200.0n 0 200.2n {vdd} 1200.0n {vdd} 1200.2n 0)
 .tran 1n 14.2u 0 2n
-.save v(out) v(vg) v(vcm) v(vcmi) v(vref)
+.save v(vdd) v(smpt) v(p1) v(dir) v(vtri) v(vg) v(vcmw) v(vref)
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 run
-linearize v(out) v(vg) v(vcm) v(vref)
-
-* per conversion k: out at its sampling instant (k.15 us) and 5 ns before its track
-* (k - 0.005 us); vg and vcm at the end of the previous p2 (k - 0.21 us)
-let s = vector(15)
-let q = vector(15)
-let g = vector(15)
-let m = vector(15)
-let k = 1
-while k le 14
-  let s[k] = v(out)[1000*k + 150]
-  let q[k] = v(out)[1000*k - 5]
-  let g[k] = v(vg)[1000*k - 210]
-  let m[k] = v(vcm)[1000*k - 210]
-  let k = k + 1
-end
-let vr = v(vref)[13790]
-let lsb = vr/256
-
-* twelve steps: six up (conversions 2 to 7), then six down across the turn
-let d = (s[3,14] - s[2,13])/lsb
-let up_code = mean(d[0,5])
-let down_code = mean(d[6,11])
-let walk_raw_code = (up_code + down_code)/2
-let step_min_code = vecmin(abs(d))
-let step_max_code = vecmax(abs(d))
-let turn_up_code = d[5]
-let turn_down_code = -d[6]
-
-* settled walk: over a whole period the pumped charge cancels and vcm averages to its
-* tap, vref/2, so the step carries the injection plus cs/ci (vg - vref/2)
-let vgcm_mv = 1000*mean(g[4,14] - m[4,14])
-let vg_mv = 1000*mean(g[4,14])
-let inj_code = walk_raw_code - (vgcm_mv/1000)*6/256/lsb
-let walk_code = inj_code + (vg_mv/1000 - vr/2)*6/256/lsb
-
-* track kick still on out at the sampling instant
-let kick_mv = 1000*vecmax(abs(s[3,14] - q[3,14]))
-let start_mv = 1000*s[2]
-
-echo "up_code = $&up_code"
-echo "down_code = $&down_code"
-echo "walk_raw_code = $&walk_raw_code"
-echo "walk_code = $&walk_code"
-echo "inj_code = $&inj_code"
-echo "vg_mv = $&vg_mv"
-echo "vgcm_mv = $&vgcm_mv"
-echo "kick_mv = $&kick_mv"
-echo "start_mv = $&start_mv"
-echo "step_min_code = $&step_min_code"
-echo "step_max_code = $&step_max_code"
-echo "turn_up_code = $&turn_up_code"
-echo "turn_down_code = $&turn_down_code"
+wrdata gen_step_wave.txt v(vdd) v(smpt) v(p1) v(dir) v(vtri) v(vg) v(vcmw) v(vref)
 .endc
 .end

@@ -1,0 +1,187 @@
+"""Figures of the block benches: comparator trip point, OTA loop gain, bias start-up."""
+
+import argparse
+import cmath
+import math
+import os
+import sys
+
+SEARCH_RESOLUTION_MV = 0.05
+LOW_PHASE_DEG = 90.0
+SETTLE_BAND = 0.02
+SETTLED_TAIL = 0.2
+STARTED_A = 1e-6
+NEVER_SETTLED_US = 999
+
+
+class BenchError(Exception):
+    """A bench output is missing, garbled or does not hold what the figure needs."""
+
+
+def read_table(path, columns):
+    """Rows of numbers under a one-line header, each row `columns` wide."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise BenchError(f"{path}: no data rows")
+    if len(lines[0]) != columns:
+        raise BenchError(f"{path}: header has {len(lines[0])} names, {columns} expected")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != columns:
+            raise BenchError(f"{path}:{number}: {len(fields)} fields, {columns} expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise BenchError(f"{path}:{number}: {error}") from None
+    return rows
+
+
+# comparator
+
+def trip_point(trials):
+    """Input (mV) at which the decision turns high, from (vd_mv, out_v, vdd_v) trials."""
+    if len(trials) < 2:
+        raise BenchError("fewer than two trials")
+    high = [vd for vd, out, supply in trials if out > supply / 2]
+    low = [vd for vd, out, supply in trials if out <= supply / 2]
+    if not high or not low:
+        raise BenchError("every trial decided alike: the trip point is outside the search window")
+    below, above = max(low), min(high)
+    if below >= above:
+        raise BenchError(f"decisions are not monotonic: low at {below} mV, high at {above} mV")
+    if above - below > SEARCH_RESOLUTION_MV:
+        raise BenchError(f"search left a bracket of {above - below:.4f} mV")
+    return (below + above) / 2
+
+
+# ota
+
+def unwrapped_degrees(values):
+    phases = []
+    for value in values:
+        phase = math.degrees(cmath.phase(value))
+        if phases:
+            phase += 360 * round((phases[-1] - phase) / 360)
+        phases.append(phase)
+    return phases
+
+
+def loop_margin(frequency, loop):
+    """Unity-gain frequency (Hz), phase margin (deg) and lowest-frequency gain (dB) of a loop gain."""
+    if len(frequency) < 2 or len(frequency) != len(loop):
+        raise BenchError("loop gain needs two or more points")
+    if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
+        raise BenchError("frequencies do not rise")
+    phase = unwrapped_degrees(loop)
+    if abs(phase[0]) >= LOW_PHASE_DEG:
+        raise BenchError(f"loop phase {phase[0]:.1f} deg at the lowest frequency: not a negative-feedback loop")
+    magnitude = [abs(value) for value in loop]
+    for index in range(1, len(loop)):
+        if magnitude[index - 1] >= 1 > magnitude[index]:
+            break
+    else:
+        raise BenchError("loop gain never falls through 1")
+    f0, f1 = math.log(frequency[index - 1]), math.log(frequency[index])
+    g0, g1 = math.log(magnitude[index - 1]), math.log(magnitude[index])
+    share = g0 / (g0 - g1)
+    unity = math.exp(f0 + share * (f1 - f0))
+    margin = 180 + phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return unity, margin, 20 * math.log10(magnitude[0])
+
+
+def read_loop(path):
+    rows = read_table(path, 3)
+    return [row[0] for row in rows], [complex(row[1], row[2]) for row in rows]
+
+
+def open_loop_gain(rows):
+    """Lowest gain (dB) over (vset_v, out_v, gain_re, gain_im) rows."""
+    if not rows:
+        raise BenchError("no gain points")
+    gains = [20 * math.log10(abs(complex(re, im))) for _, _, re, im in rows if (re, im) != (0, 0)]
+    if len(gains) != len(rows):
+        raise BenchError("a gain point is zero")
+    return min(gains)
+
+
+# bias
+
+def rising_time(time, values, level):
+    for index in range(1, len(time)):
+        if values[index - 1] < level <= values[index]:
+            share = (level - values[index - 1]) / (values[index] - values[index - 1])
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    raise BenchError(f"never rises through {level:.4g}")
+
+
+def settle_after(time, current, start):
+    """Seconds from `start` until `current` stays within 2 % of its final value; None if it has not
+    started, or is still outside that band in the last fifth of the run after `start`."""
+    final = current[-1]
+    if abs(final) < STARTED_A:
+        return None
+    band = SETTLE_BAND * abs(final)
+    outside = [when for when, value in zip(time, current) if abs(value - final) > band]
+    if not outside:
+        return 0.0
+    last = outside[-1]
+    if last > time[-1] - SETTLED_TAIL * (time[-1] - start):
+        return None
+    return max(0.0, last - start)
+
+
+def startup(rows):
+    """Settling time (us) of both bias currents after vdd reaches 90 %, and the currents (uA)."""
+    if len(rows) < 3:
+        raise BenchError("fewer than three time points")
+    time = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise BenchError("time does not rise")
+    supply = [row[3] for row in rows]
+    start = rising_time(time, supply, 0.9 * supply[-1])
+    settled = [settle_after(time, [row[column] for row in rows], start) for column in (1, 2)]
+    worst = NEVER_SETTLED_US if None in settled else max(settled) * 1e6
+    return worst, rows[-1][1] * 1e6, rows[-1][2] * 1e6
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["offset", "ota", "startup"])
+    parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    folder = args.folder or os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        if args.bench == "offset":
+            trials = read_table(os.path.join(folder, "offset_trials.txt"), 3)
+            print(f"offset_mv = {trip_point(trials):.5f}")
+        elif args.bench == "ota":
+            margins = []
+            for state in (0, 1):
+                unity, margin, gain = loop_margin(*read_loop(os.path.join(folder, f"ota_loop_{state}.txt")))
+                print(f"irst {state}: unity gain at {unity / 1e6:.3f} MHz, margin {margin:.2f} deg, "
+                      f"low-frequency gain {gain:.1f} dB")
+                margins.append((unity, margin, gain))
+            points = read_table(os.path.join(folder, "ota_range.txt"), 4)
+            lowest = open_loop_gain(points)
+            for vset, out, re, im in points:
+                print(f"out {out:.4f} V: open-loop gain {20 * math.log10(abs(complex(re, im))):.2f} dB")
+            print(f"pm_deg = {min(margin for _, margin, _ in margins):.3f}")
+            print(f"ugf_mhz = {min(unity for unity, _, _ in margins) / 1e6:.4f}")
+            print(f"gain_db = {min(gain for _, _, gain in margins):.3f}")
+            print(f"gain_min_db = {lowest:.3f}")
+        else:
+            settle, icmp, iota = startup(read_table(os.path.join(folder, "startup_wave.txt"), 4))
+            print(f"settle_us = {settle:.4f}")
+            print(f"icmp_ua = {icmp:.4f}")
+            print(f"iota_ua = {iota:.4f}")
+    except BenchError as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -40,3 +40,49 @@ one. gen_bias read a vector of its first operating point after a second `op` had
 new plot. Both now keep the value in a variable and read the current plot, and both run
 from benches/blocks/blocks.toml (tt: preamp gain 8.71 and 0.124 mV rms over its own
 bandwidth, an estimate from .noise; bias 4.88 uA a branch, 2.9 % lower at 1.62 V).
+
+## vcmw settled too slowly for the first step
+
+With 3.6 pF of decoupling on vcmw, the start bench at ss_cold and ss_hot gave 4.24 to
+4.43 us from vref reaching 90 % to vcmw within 0.1 LSB, against 4 us. In conversion mode
+scint parks vg on vcmw, so Ci's 2.4 pF adds to the decoupling and the time constant was
+about 0.7 us. The decoupling is now 0.9 pF (0.4 us, 0.5 at ss_hot), and the slowest tap
+settles in 3.7 us at ss_hot. A p1 kick now leaves 13 to 21 mV on vcmw when p1 ends, about
+0.1 code through Cs/Ci, the same on up and down steps.
+
+## Walk near its lower bound once Cs left vcm
+
+With Cs's right plate on the quiet vcmw, gen_step at tt gave a walk of -0.016 code a step,
+an injection of -0.046. A run with 14.6 pF on vcmw gave -0.017, so the reference was not
+the cause. The half-size dummy on Cs's right plate (XDc1) took about 0.5 fC a step, while
+the right-plate switch leaves most of its own channel charge in vcmw's decoupling; on vcm
+the pumping had hidden it. XDc1 was removed, and the walk at tt is +0.034. The dummy of the
+p2 switch on vg stays, since removing it changed nothing.
+
+## Comparator layout: first DRC
+
+The first layout failed six rule groups in KLayout's and Magic's decks: implant spacing
+between small neighbouring devices (nsdm.1, psdm.1), metal1 notches at the corners of tap
+strips (m1.2), a poly contact 0.305 um from P diffusion (licon.9 with psdm.5a, 0.34 um
+needed), P diffusion more than 15 um from an n-tap in the middle of the input pair (LU.3),
+and the latch's guard-ring implant 0.15 um from its vss rail. Each row of devices now has
+one implant box, tap strips are covered by whole metal boxes, gate contacts sit 0.34 um off
+the diffusion, an n-tap strip runs under the pair, and the guard ring's lower side is the
+rail.
+
+## Comparator layout: unequal wiring on the latch
+
+The first extraction gave 4.48 fF from clkb to x1 but 0.39 fF to x2, and s1 and s2
+differed by 1.2 fF, because x1's track ran beside clkb across the whole channel and the
+StrongARM was not mirrored. The StrongARM and its links are now mirrored about the centre,
+with spare tracks on either side, and the SR latch's devices are ordered so s1 and s2 run
+equally far: s1 and s2 extract at 14.42 and 14.31 fF, x1 and x2 at 4.97 and 5.39 fF.
+
+## Comparator offset margin at ff_hot
+
+On the extracted layout, 30 samples at ff_hot gave 2.76 mV, above the 2.60 mV the schematic
+had given in CI. Over 100 samples the layout and the schematic agree (2.54 and 2.58 mV):
+extraction splits devices into fingers, which draws other fixed-seed samples. Runs at
+ff_hot with one size changed at a time showed the StrongARM's cross-coupled pairs (w=1)
+carrying about 1.8 mV of the sigma. XMx1, XMx2, XMn1 and XMn2 are now w=2, which loads
+only the latch's inner nodes: 1.83 mV at ff_hot over 30 samples and 1.90 mV over 100.
