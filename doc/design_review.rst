@@ -70,7 +70,8 @@ signoff/pending.
      - Designed for 3.0 mV: preamp pair 90 um2 a side in two halves, res_high_po loads,
        latch offset divided by the preamp's gain.
      - row cmp_offset_sigma at 30 samples (1.99 mV at tt); ``make offset-300``
-       gave 2.05 mV over 300 samples at tt
+       gave 2.05 mV over 300 samples at tt; on the extracted layout of commit 37bd407,
+       with the StrongARM's cross pairs widened, 1.66 mV
    * - R7
      - CI was some 190 runs, about 40 minutes on 8 cores against 30.
      - costs the 30-minute aim

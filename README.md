@@ -13,67 +13,108 @@ controller turns the differences into a pass bit and three fault flags.
                     ├─► sampler ──── vs ───► cdac: 256 Cu, bottom plates on vs, vref or vss
   vtri ─────────────┘   TG mux                 │ top            │ rep
     ▲                   top and rep            ▼                ▼
-    │                   switches to vcm     comparator: preamp, StrongARM, SR latch
+    │                   switches to vcm     comparator: preamp, StrongARM, SR latch (drawn)
     │                                          │ cmp
     │                                          ▼
   scint + ota ◄── p1 p2 dir irst gen_en ── controller ◄── clk rst_n test
   Cs 6 Cu, Ci 256 Cu                       (SystemVerilog) ──► code[7:0] done
     ▲        ▲                                 │              pass f_sv f_osc f_bit bist_done
-    │        │ vcmi, vstart                    └──► smp smpt b[7:0] cmpclk tsel
-  bias     refdiv ◄── vref      (vcm 0.600 V to the sampler and Cs, vcmi 0.606 V to the OTA)
+    │        │ vcmw, vcmi, vstart              └──► smp smpt b[7:0] cmpclk tsel
+  bias     refdiv ◄── vref
 ```
+
+refdiv has three resistor strings on vref. The SAR's gives vcm (0.600 V) to the top and
+replica switches alone. A second gives vcmi (vcm + 6.2 mV) to the OTA's + input, and no
+switch touches it. The generator's own string gives vcmw (0.600 V), where Cs's right plate
+charges, and vstart (0.100 V), the triangle's start level. The SAR's kick on vcm when the
+self-test starts therefore never reaches the triangle. While the generator is powered down
+the integrator parks its virtual ground on vcmw, so Ci already holds vcmw - vstart when the
+OTA wakes.
 
 ## Results
 
-The table below is taken from spec/table.md and spec/values.csv of a CI run
-(`signoff run signoff/nintri.toml`).
-Every figure comes from ngspice on the schematic, with the controller running in Icarus
-through d_cosim in the dc and tri runs. No block is drawn yet, so no figure is from an
-extracted layout, and no figure comes from the model, which is not built yet.
+Every figure below is from the CI run of commit 37bd407 (`.ci/run` on a clean clone:
+`signoff run signoff/comparator.toml` and `signoff run signoff/nintri.toml`, tables in
+build/signoff/NAME/spec/table.md). The comparator is drawn (layout/comparator.py), passes
+KLayout's and Magic's DRC and an LVS match, and every run that contains it simulates its
+extracted netlist with capacitance: the offset row and the whole-circuit dc and tri runs.
+Every other block is simulated from its schematic, with estimated wire loads. No figure
+comes from the model, which is not built yet.
 
-| row | limit | worst figure (where) | status |
-|---|---|---|---|
-| dc_error_tt | at most 2 LSB | 0 (tt) | met |
-| dc_error | at most 2 LSB | 0 (every corner) | met |
-| step_min_tt | at least 5 codes | 5 (tt) | met |
-| step_max_tt | at most 7 codes | 6 (tt) | met |
-| step_min | at least 5 codes | 5 (every corner) | met |
-| step_max | at most 7 codes | 7 (ss_cold, ss_hot) | met |
-| idd_conv | at most 200 uA | 31.4 uA (tt), analog part only | met |
-| cmp_offset_sigma | at most 4 mV | 2.60 mV (ff_hot, sigma of 30 samples) | met on the schematic; the row asks for the extracted layout, which is not drawn yet |
-| ota_pm | at least 60 deg | 64.7 deg (ff_hot) | met |
-| bias_startup | at most 20 us | 3.6 us (ss_cold, 100 us ramp) | met |
-| selftest_pass, model_agreement | | | not measured: the model is not built |
-| dnl, enob (stretch) | | | not measured: the model is not built |
-| logic_bench, logic_reset | | | not measured: not built |
-| flow_violations, flow_setup, flow_hold | | | not measured: the flow is not built |
-| ota_gain_range (own) | at least 40 dB | 45.3 dB (ff_hot) | met |
-| gen_step_min (own) | at least 5 codes | 5.79 (ss_cold) | met |
-| gen_step_max (own) | at most 7 codes | 6.45 (ss_hot) | met |
-| gen_walk (own) | -0.02 to 0.08 code a step | -0.012 (ff_hot) to 0.043 (ss_cold) | met |
+| row | limit | worst figure (where) | source | status |
+|---|---|---|---|---|
+| cmp_offset_sigma | at most 4 mV | 1.83 mV (ff_hot, sigma of 30 samples) | extracted | met |
+| dc_error_tt | at most 2 LSB | 0 (tt) | schematic, comparator extracted | met |
+| dc_error | at most 2 LSB | 0 (every corner) | schematic, comparator extracted | met |
+| step_min_tt | at least 5 codes | 6 (tt) | schematic, comparator extracted | met |
+| step_max_tt | at most 7 codes | 6 (tt) | schematic, comparator extracted | met |
+| step_min | at least 5 codes | 5 (ss_cold) | schematic, comparator extracted | met |
+| step_max | at most 7 codes | 6 (every corner) | schematic, comparator extracted | met |
+| idd_conv | at most 200 uA | 32.4 uA (tt), analog part only | schematic, comparator extracted | met |
+| ota_pm | at least 60 deg | 68.5 deg (ff_hot) | schematic | met |
+| bias_startup | at most 20 us | 3.6 us (ss_cold, 100 us ramp) | schematic | met |
+| selftest_pass, model_agreement | | | | not measured: the model is not built |
+| dnl, enob (stretch) | | | | not measured: the model is not built |
+| logic_bench, logic_reset | | | | not measured: not built |
+| flow_violations, flow_setup, flow_hold | | | | not measured: the flow is not built |
+| ota_gain_range (own) | at least 40 dB | 45.3 dB (ff_hot) | schematic | met |
+| bias_current_cmp (own) | 2.5 to 10 uA | 3.58 (ss_cold) to 7.21 (ff_hot) | schematic | met |
+| bias_current_ota (own) | 2.5 to 10 uA | 3.56 (ss_cold) to 7.16 (ff_hot) | schematic | met |
+| gen_step_min (own) | at least 5.5 codes | 5.83 (ss_hot, sample 2) | schematic, 5 samples a corner | met |
+| gen_step_max (own) | at most 6.5 codes | 6.02 (ff_hot, sample 2) | schematic, 5 samples a corner | met |
+| gen_walk (own) | -0.02 to 0.08 code a step | +0.006 to +0.067 (ff_hot, sample 2) | schematic, 5 samples a corner | met |
+| astep_min (own) | at least 5.5 codes | 5.92 (ss_hot) | schematic, comparator extracted | met |
+| astep_max (own) | at most 6.5 codes | 5.99 (ff_hot) | schematic, comparator extracted | met |
+| start_level (own) | 20 to 22 codes | 21.09 (ss_hot) to 21.58 (ff_hot) | schematic | met |
+| gen_tap_settle (own) | at most 4 us | 3.69 us (ss_hot, pin at 1.2 V) | schematic | met |
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 110 C) and ff_hot
 (1.89 V, 110 C), with the slow corners on high and the fast corner on low resistors and
-capacitors. Run: `.ci/run` on a clean clone of commit 6380521 (CI wall time 7 min 48 s on
-8 cores). The rows marked own are the project's, beside the specification's.
+capacitors. The rows marked own are the project's, beside the specification's: gen_step
+runs the generator, references and sampling load through a turn; astep is the analog step
+of the whole circuit's triangle (vtri at the sampling instants of c0..c11, in codes of
+vref/256); start runs a conversion of the input pin at 0 or 1.2 V, the preamble and c0;
+gen_tap_settle is the time from vref reaching 90 % to vcmi, vcmw and vstart within
+0.1 LSB, so rst_n or test may rise 4 us after vref is valid.
 
-The offset row holds a 30-sample sigma. `make offset-300` gave 2.05 mV over 300 samples
-at tt on the schematic. The dc run's idd_ua is the analog part alone: the controller runs
-in Icarus and draws nothing from the deck's supply.
+The offset row holds a 30-sample sigma. signoff/comparator.toml holds the same row on the
+comparator alone (1.41 to 1.83 mV over the four corners, extracted). The command of `make
+offset-300`, run with `-j 8` on the extracted layout of commit 37bd407, gave 1.66 mV over
+300 samples at tt (34 CPU-minutes, 4.5 minutes); on the schematic of commit 6380521, before the StrongARM's cross
+pairs were widened, it gave 2.05 mV. The dc run's idd_ua is the analog part alone: the controller runs in Icarus and
+draws nothing from the deck's supply.
+
+Two planted faults are caught in CI: tests/faults/bias_sense_on_pg.patch (the bias never
+starts, row bias_startup) and tests/faults/comparator_open_pair_gate.patch (a finger of the
+input pair without its gate contact, caught by LVS). The crossings of process, supply,
+temperature and passives that the specification's ranges allow, and a whole-circuit run
+with mismatch at ss_cold, are in doc/corners.md; every row held there. The design review's
+findings and their coverage are in doc/design_review.rst, and the design failures met in
+doc/failures.md.
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The
 verdict is SIGNOFF OPEN until that list is empty.
+
+## Layout
+
+![comparator layout](doc/comparator_layout.png)
+
+The comparator, 5245 um2. The input pair is one diffusion of 16 fingers placed A B B A with
+a dummy at each end, under the tail mirror's units; the res_high_po loads are 12 straight
+segments interleaved A B B A with end dummies; the StrongARM, SR latch and buffers sit
+mirrored inside a substrate guard ring. `make gds` builds build/gds/comparator.gds, and
+`make doc/comparator_layout.png` redraws the picture.
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
-| vref | analog in | 1.2 V reference, driven through 50 ohm with 100 pF at the pin in the benches |
+| vref | analog in | 1.2 V reference, driven through 50 ohm with 100 pF at the pin in the benches; valid 4 us before rst_n or test rises |
 | vin | analog in | 0 to vref, driven through 1 kohm in the benches |
 | clk | in | 10 MHz |
 | rst_n | in | reset, asserted low asynchronously and released on the clock |
-| test | in | 1 runs the self-test; sampled at the start of each conversion |
+| test | in | 1 runs the self-test; synchronised on clk and acted on at the next conversion; a low of at least two clocks restarts a running self-test |
 | code[7:0] | out | result of the last conversion, floor(256 vin / vref) |
 | done | out | high for the clock in which code changes; low during the two preamble conversions of a self-test |
 | pass, f_sv, f_osc, f_bit, bist_done | out | self-test verdict, driven low until the verdict logic is built |
@@ -81,20 +122,23 @@ verdict is SIGNOFF OPEN until that list is empty.
 ## Use
 
 Two commands do everything on a fresh machine with the tools listed below. The first
-runs the whole circuit converting eight DC levels at tt. The second installs pytest, builds
-the controller and passes the tests, ending with `signoff run` on every configuration in
-signoff/. CI (`.ci/run`) installs make and pytest, runs the second and prints
-signoff/pending.
+runs the whole circuit converting eight DC levels at tt. The second installs pytest and
+klayout, builds the controller and the comparator's layout, passes the tests, and ends with
+`signoff run` on every configuration in signoff/. CI (`.ci/run`) installs make and the
+Python packages, runs the second and prints signoff/pending.
 
 ```
 make sim-dc
 make test
 ```
 
-`make sim-tri` runs the self-test from reset at tt, and `make offset-300` the long
-comparator offset run.
+Longer runs, outside CI: `make sim-tri` runs the self-test from reset at tt, `make
+offset-300` the comparator offset over 300 samples, `make tri-mc` the self-test at ss_cold
+over 5 mismatch samples, and `make crossings` each block's shortest bench at the six
+crossings of benches/crossings.toml, then tri at the worst (results in doc/corners.md).
 
-Tools: ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with pytest, GNU make, the
+Tools: ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with pytest and klayout (the
+pip package), GNU make, Magic and Netgen (for the sign-off's DRC, LVS and extraction), the
 SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off. Only a run whose last
 line is SIGNOFF PASS is signed off.
 
@@ -104,24 +148,28 @@ Each whole-circuit run must stay within 5 CPU-minutes at tt.
 
 | bench | what runs | CPU time at tt |
 |---|---|---|
-| dc | whole circuit, 13.5 us | 165 s |
-| tri | whole circuit, 19.5 us | 252 s |
-| gen_step | bias, OTA, integrator, reference divider and sampling load, 14.2 us | 111 s |
-| offset | comparator, 11-step trip search, 30 samples | 183 s (6.1 s a sample) |
-| ota | loop gain in two states and gain over the output range | 29 s |
-| startup | bias from two supply ramps | 5 s |
+| dc | whole circuit, comparator extracted, 13.5 us | 66 s |
+| tri | whole circuit, comparator extracted, 19.5 us | 101 s |
+| gen_step | bias, OTA, integrator, references and sampling load through a turn, 5 samples | 171 s (34 s a sample) |
+| offset | extracted comparator, 11-step trip search, 30 samples | 175 s (5.8 s a sample) |
+| ota | loop gain in two states and gain over the output range | 10 s |
+| startup | bias from two supply ramps | 2.4 s |
+| start | references, bias, OTA, integrator, sampler and DAC to c0, two pin levels | 21 s |
 
-Each is the user time of one `signoff sim signoff/nintri.toml BENCH --corner tt` of commit
-a249c55, with the six benches running side by side.
+Each is the user time of one `signoff sim signoff/nintri.toml BENCH --corner tt -j 1` of
+commit 37bd407, with the seven benches running side by side. CI on that commit took
+6 min 47 s on 8 cores and 50 CPU-minutes in all (user time of `.ci/run` on a clean clone
+with an empty HOME); a machine with fewer cores takes longer in proportion.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | analog/ | one leaf cell a file, and nintri_analog.sp, which only connects them |
+| layout/ | comparator.py, the comparator's layout in klayout.db |
 | rtl/ | the controller: nintri_ctrl, nintri_sar, nintri_gen, nintri_clkgate |
-| benches/ | plain ngspice decks, the d_cosim wrapper, and block benches in benches/blocks/ |
-| model/ | measure.py, which reads the dc and tri waveforms |
-| signoff/ | nintri.toml, the locked limits copy, pending |
-| tests/ | pytest cases, the controller's Icarus bench, cases/ |
-| doc/ | design_review.rst, failures.md |
+| benches/ | plain ngspice decks, the d_cosim wrapper, crossings.toml, and block benches in benches/blocks/ |
+| model/ | measure.py (dc, tri, gen_step and start waveforms) and blocks.py (offset trip search, OTA loop gain, bias settling) |
+| signoff/ | nintri.toml, comparator.toml, the locked limits copy, pending |
+| tests/ | pytest cases, the controller's Icarus bench, cases/, faults/ |
+| doc/ | design_review.rst, failures.md, corners.md, comparator_layout.png (made by `make doc/comparator_layout.png`) |
