@@ -55,7 +55,7 @@ CROSS_OUT ?= $(BUILD)/crossings
 CROSS_SAMPLES ?= 10
 CROSS_WORST ?= ff_hot_rchi
 
-crossings: rtl
+crossings: rtl gds
 	mkdir -p $(CROSS_OUT)
 	rm -f $(CROSS_OUT)/*.log
 	for c in $(CROSSINGS); do \

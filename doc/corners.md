@@ -38,9 +38,11 @@ missed row and lists, in build/crossings/summary.txt, every row missed or not me
 signoff/pending does not hold; such a row fails the target once all runs are done. This
 run ended with an empty summary: model_agreement is not measured in the tri runs, as at
 every corner, since the model is not built. The second command ran tri at the other five
-crossings. benches/crossings.toml holds the project's own rows at the bounds of
-signoff/nintri.toml (analog steps 5.5 to 6.5 codes, start level 20 to 22 codes, tap
-settling at most 4 us), so the crossings are judged on them too.
+crossings. The crossings are judged on the project's own rows too (analog steps 5.5 to
+6.5 codes, start level 20 to 22 codes, tap settling at most 4 us). benches/crossings.toml
+now includes signoff/nintri.toml, so its benches and rows cannot drift from CI's, and a
+later `make crossings` simulates the comparator from its extracted layout; the runs
+recorded here had the same benches and bounds in a copy, with the comparator's schematic.
 
 An earlier run of the same target on the generator of commit 7f07cd2, whose Cs still
 charged to vcm, found every row met too, with first analog steps of up to 6.67 codes at
