@@ -42,7 +42,7 @@ offset-300:
 	signoff sim signoff/nintri.toml offset --corner tt --samples 300 --out $(BUILD)/offset-300
 
 # whole-circuit self-test at ss_cold over 5 fixed-seed mismatch samples, outside CI
-tri-mc: rtl
+tri-mc: rtl gds
 	signoff sim benches/blocks/blocks.toml tri --corner ss_cold --samples 5 --out $(BUILD)/tri-mc
 
 # each block's shortest bench once at each crossing of benches/crossings.toml, outside CI:

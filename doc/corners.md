@@ -177,7 +177,8 @@ start level.
 
 `make tri-mc` runs the whole-circuit self-test at ss_cold over 5 fixed-seed mismatch
 samples, outside CI (benches/blocks/blocks.toml, rows tri_step_min_mc and
-tri_step_max_mc), on the schematic with the comparator's schematic. It took 10.5
+tri_step_max_mc). The run below had the comparator's schematic; blocks.toml now includes
+signoff/nintri.toml, so a later run simulates its extracted layout. It took 10.5
 CPU-minutes, 3.6 minutes on four cores.
 
 | run | codes c0 to c11 | step_min | step_max | analog step (codes) | start level (codes) |
