@@ -3,7 +3,7 @@ BUILD := build
 RTL := $(wildcard rtl/*.sv)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl gds test sim-dc sim-tri offset-300 tri-mc crossings clean
+.PHONY: all deps rtl gds test sim-dc sim-tri sim-model flow plots offset-300 tri-mc crossings clean
 
 all: rtl gds
 
@@ -36,6 +36,22 @@ sim-dc: rtl
 
 sim-tri: rtl
 	signoff sim signoff/nintri.toml tri --corner tt
+
+# block runs and the real-number model at tt, nominal devices
+sim-model: gds
+	signoff sim signoff/nintri.toml model --corner tt --samples 0 --out $(BUILD)/sim-model
+
+# the controller through the stock OpenROAD flow, as the flow bench runs it in CI
+flow:
+	signoff sim signoff/nintri.toml flow --corner tt --out $(BUILD)/flow
+
+# the datasheet's curves, from a finished `signoff run signoff/nintri.toml` (PLOT_RUN) and
+# make offset-300; the PNGs are committed with this generator
+PLOT_RUN ?= $(BUILD)/signoff/nintri/spec
+plots:
+	$(PYTHON) doc/plots.py --ota-loop $(PLOT_RUN)/ota/ff_hot/ota_loop_1.txt \
+	  --tri-wave $(PLOT_RUN)/tri/tt/tri_wave.txt --model-run $(PLOT_RUN)/model/tt_sample_1 \
+	  --offset-runs $(BUILD)/offset-300/spec/offset --out doc
 
 # comparator offset at tt over 300 mismatch samples, outside CI
 offset-300:

@@ -6,8 +6,8 @@ reading of the revised plan added three cases (C1 to C3). Each finding below hel
 plan. The table gives the failing case, its severity, the fix and the test or run that now
 covers it. Every figure in the table is from ngspice on the schematic, in the CI run of
 commit 6380521, except the 300-sample offset, which ``make offset-300`` gave on the same
-circuit and bench. A finding whose part is not built yet says so, and the part stands in
-signoff/pending.
+circuit and bench. Where a finding is covered by the model, the logic benches or the flow,
+those were built later and the entry names them.
 
 .. list-table::
    :header-rows: 1
@@ -44,16 +44,17 @@ signoff/pending.
        input pair is 40 um2 a device, for 8 mV at 3 sigma. The OTA keeps at least 40 dB
        from 0.08 to 1.2 V out.
      - ota bench prints gain_min_db over 0.08 to 1.2 V (45.3 dB at ff_hot); row gen_walk;
-       the model's code range is not built yet
+       the model bench, which fails when its third-period codes leave 17 to 254 (row
+       selftest_pass, 10 samples at four corners)
    * - R4
      - With an exact step of 6 codes every code in the verdict window has the same LSB,
        so a stuck LSB passes the self-test.
      - coverage escape, no row
      - No change to the circuit, since a larger walk would spend the range margin of R3.
-       The designed walk catches it for part of the spread, and the datasheet will state
-       the escape.
-     - not covered yet: the logic bench around the model, which forces code[0] on
-       triangles with walks of 0 and 0.05 code a step
+       The designed walk catches it for part of the spread, and the datasheet states the
+       escape.
+     - logic bench: code[0] stuck at 0 or 1 escapes at a walk of 0 and is caught by BIT at
+       0.05 code a step and with each corner's model parameters (walks of 0.034 to 0.036)
    * - R5
      - The two preamble conversions fell inside "the first 12 conversions after reset", so
        the first differences were -107 and 0.
@@ -75,7 +76,7 @@ signoff/pending.
    * - R7
      - CI was some 190 runs, about 40 minutes on 8 cores against 30.
      - costs the 30-minute aim
-     - The agreement figure will come from the tri run itself, reset is released at 5 us,
+     - The agreement figure comes from the tri run itself, reset is released at 5 us,
        and each whole-circuit run is held to 5 CPU-minutes.
      - CPU times in README.md, from the runs named there
    * - R8
@@ -83,8 +84,8 @@ signoff/pending.
        leaves out the logic.
      - the printed figure misleads
      - The row's figure is named as the analog part on transistors. The flow's estimate of
-       the controller's current will be printed beside it.
-     - dc bench prints idd_ua (31.4 uA at tt); the flow is not built yet
+       the controller's current is printed beside it and summed in the datasheet.
+     - dc bench prints idd_ua (31.4 uA at tt); flow bench prints logic_idd_ua
    * - C1
      - If vcmi shared the vcm ladder, 3 kohm from vcm, the pumped charge would move the
        triangle by 20 mV and add 8 mV to the first step after a turn, a difference of 8.
@@ -100,17 +101,18 @@ signoff/pending.
      - breaks the verdict late in the window
      - vcmi = vref x 49/97 = vcm + 6.2 mV. The step is
        (Cs/Ci)[(vleft,p1 - vleft,p2) + (vg - vcm)], so a vg above vcm walks up.
-     - row gen_walk (tt +0.018, ss_cold +0.043, ff_hot -0.012 code a step); the model's
-       code_min and code_max check is not built yet and stands in signoff/pending
+     - row gen_walk (tt +0.018, ss_cold +0.043, ff_hot -0.012 code a step); the model
+       bench's code_min and code_max check
    * - C3
      - A low pulse on test that begins and ends between two ph0s is never seen, so the
        tester reads the old verdict as new.
      - a stale pass on a failed part
      - The synchronised rising edge of test is held until the next ph0, which restarts the
-       preamble (rtl/nintri_gen.sv). Clearing bist_done and pass at that edge belongs to
-       the verdict logic, which is not built yet.
-     - tests/logic/tb_ctrl.sv short_pulse cases restart the preamble; the clearing rule
-       stands in signoff/pending
+       preamble (rtl/nintri_gen.sv). The verdict logic clears bist_done, pass and the flags
+       at that synchronised edge, without waiting for ph0 (rtl/nintri_bist.sv).
+     - tests/logic/tb_ctrl.sv short_pulse cases restart the preamble; logic bench cases
+       low_pulse_in_run, low_pulse_over_frame and low_pulse_after_verdict (lows of two
+       clocks) clear the verdict at once and end with pass
 
 Review of the first whole-circuit runs
 --------------------------------------
@@ -185,8 +187,8 @@ layout, unless a row says otherwise.
        injection of all the switches together walked -0.047 code a step at tt: removing it
        brings the net injection near zero. The walk of the whole integrator, with its own
        OTA offset, is measured over 20 mismatch runs and held at -0.02 to +0.08.
-     - row gen_walk (4 corners, 5 samples each); the model's code_min and code_max check,
-       listed in signoff/pending under model
+     - row gen_walk (4 corners, 5 samples each); the model bench's code_min and code_max
+       check (row selftest_pass)
    * - E2
      - In the reviewer's deck, waking the OTA kicked vcmi by 45 to 70 mV through the input
        pair and pulled vstart through Ci, so the start level came out 90 to 96 mV.
@@ -201,9 +203,9 @@ layout, unless a row says otherwise.
        -0.02 the third-period bottom is 79.75 mV, 17 codes, or 15 with 2 codes of offset.
      - low: a range claim
      - The measured walk lies between +0.006 and +0.067 code a step over 20 mismatch runs,
-       so the bottom rises. The model's range check will take the comparator's offset from
+       so the bottom rises. The model's range check takes the comparator's offset from
        its block run.
-     - row gen_walk; the model's code_min check, listed in signoff/pending under model
+     - row gen_walk; the model bench's code_min check (row selftest_pass)
    * - E4
      - The plan's step budget listed the vcmw kick residue as 0.05 code, while 21 mV
        through Cs/Ci is 0.105 code, and the turn's 0.2 code was not in the total.
@@ -217,7 +219,7 @@ layout, unless a row says otherwise.
      - low: a stale verdict
      - The pin is sampled at every rising clock, and a low seen there, however short, is
        held as a rising edge until the next ph0 and restarts the preamble (C3). A pulse
-       shorter than a clock period can fall between two samples, so the datasheet will give
+       shorter than a clock period can fall between two samples, so the datasheet gives
        test a minimum low time of two clocks.
-     - tests/logic/tb_ctrl.sv short_pulse cases (lows of 4 and 5 clocks); the datasheet is
-       listed in signoff/pending
+     - tests/logic/tb_ctrl.sv short_pulse cases (lows of 4 and 5 clocks); logic bench
+       low-pulse cases (lows of two clocks); doc/datasheet.md, Modes and reset

@@ -50,10 +50,9 @@ module nintri_ctrl (
         .smp(smp), .smpt(smpt), .b(b), .cmpclk(cmpclk), .code(code), .done(done)
     );
 
-    // verdict logic is not built yet: outputs held low
-    assign pass      = 1'b0;
-    assign f_sv      = 1'b0;
-    assign f_osc     = 1'b0;
-    assign f_bit     = 1'b0;
-    assign bist_done = 1'b0;
+    nintri_bist bist (
+        .clk(clk), .rst_n(rst_core_n), .test_s(test_sync[2]), .tsel(tsel), .preamble(preamble),
+        .code(code), .done(done), .pass(pass), .f_sv(f_sv), .f_osc(f_osc), .f_bit(f_bit),
+        .bist_done(bist_done)
+    );
 endmodule

@@ -1,0 +1,122 @@
+import importlib.util
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+IDEAL = ROOT / "tests/cases/model_params_ideal.txt"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches/logic" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+logic = load("logic")
+
+LINE = "result case=case3 verdicts=2 pass=0 f_sv=1 f_osc=0 f_bit=1 failures=4"
+
+
+def test_result_known_answer():
+    result = logic.parse_result("verdict 1 of run 1\n" + LINE + "\nend\n")
+    assert result == {"case": "case3", "verdicts": 2, "pass": "0", "f_sv": "1", "f_osc": "0",
+                      "f_bit": "1", "failures": 4}
+
+
+def test_result_without_verdict():
+    result = logic.parse_result("result case=a verdicts=0 pass=- f_sv=- f_osc=- f_bit=- failures=1")
+    assert result["pass"] == "-" and result["failures"] == 1
+    assert not logic.is_escape(result)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "FAIL at 10.0 ns: time-out\n",
+    LINE.replace("pass=0", "pass=2"),
+    LINE.replace(" f_osc=0", ""),
+    LINE.replace("failures=4", "failures=four"),
+    LINE + "\n" + LINE,
+])
+def test_result_missing_or_garbled(text):
+    with pytest.raises(ValueError):
+        logic.parse_result(text)
+
+
+def test_escape_is_a_pass():
+    assert logic.is_escape(logic.parse_result(LINE.replace("pass=0", "pass=1")))
+    assert not logic.is_escape(logic.parse_result(LINE))
+
+
+def test_params_known_answer():
+    values = logic.read_params(IDEAL.read_text())
+    assert values["vref_v"] == pytest.approx(1.2)
+    assert values["step_up_v"] == pytest.approx(6 * 1.2 / 256)
+    assert values["w7"] == 128 and values["w0"] == 1
+
+
+def test_params_override_keeps_the_rest():
+    text = logic.params_with(IDEAL.read_text(), {"gain": 0.95, "w5": 29.0})
+    values = logic.read_params(text)
+    assert values["gain"] == pytest.approx(0.95)
+    assert values["w5"] == 29
+    assert values["w4"] == 16 and values["vstart_v"] == pytest.approx(0.1)
+    assert len(values) == len(logic.read_params(IDEAL.read_text()))
+
+
+def test_params_unknown_key_fails():
+    with pytest.raises(KeyError):
+        logic.params_with(IDEAL.read_text(), {"gian": 0.95})
+
+
+@pytest.mark.parametrize("text", ["vref_v 1.2\n", "vref_v = \n", "vref_v = 1.2 V\n", "w0 = one\n",
+                                  "gain = nan\n", "w0 = 1\nw0 = 1\n"])
+def test_params_garbled_fails(text):
+    with pytest.raises(ValueError):
+        logic.read_params(text)
+
+
+def test_case_steps_in_lsb_of_the_file():
+    base = logic.read_params(IDEAL.read_text())
+    checks, faults = logic.cases(base, {"ideal": base})
+    step4 = next(case for case in checks if case[0] == "step_4_model")
+    assert step4[2]["step_up_v"] == pytest.approx(4 * 1.2 / 256)
+    assert step4[2]["step_down_v"] == pytest.approx(4 * 1.2 / 256)
+    walk = next(case for case in faults if case[0] == "code[0] stuck at 1, walk 0.05")
+    assert walk[2]["step_up_v"] == pytest.approx(6.05 * 1.2 / 256)
+    assert walk[2]["step_down_v"] == pytest.approx(5.95 * 1.2 / 256)
+    offset = next(case for case in faults if case[0] == "offset -3 LSB")
+    assert offset[2]["offset_mv"] == pytest.approx(-14.0625)
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    work = tmp_path_factory.mktemp("logic")
+    return work, logic.compile_bench(work, logic.sources())
+
+
+def test_bench_flags_a_bad_difference(binary):
+    work, vvp = binary
+    plusargs = {"synthetic": 1, "jump_at": 145, "jump": 2}
+    result = logic.run_case(work, vvp, 0, "jump", IDEAL.read_text(), plusargs, "0001")
+    assert (result["pass"], result["f_sv"], result["f_osc"], result["f_bit"]) == ("0", "0", "0", "1")
+    assert result["verdicts"] == 1 and result["failures"] == 0
+
+
+def test_bench_counts_a_wrong_expectation(binary):
+    work, vvp = binary
+    result = logic.run_case(work, vvp, 1, "ideal", IDEAL.read_text(), {}, "0001")
+    assert result["pass"] == "1"
+    assert result["failures"] == 1
+
+
+def test_bench_fails_without_parameters(binary):
+    work, vvp = binary
+    with pytest.raises(RuntimeError):
+        logic.run_case(work, vvp, 2, "empty", "", {}, "1000")
+
+
+def test_main_needs_a_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert logic.main(["logic.py"]) == 2

@@ -86,3 +86,23 @@ extraction splits devices into fingers, which draws other fixed-seed samples. Ru
 ff_hot with one size changed at a time showed the StrongARM's cross-coupled pairs (w=1)
 carrying about 1.8 mV of the sigma. XMx1, XMx2, XMn1 and XMn2 are now w=2, which loads
 only the latch's inner nodes: 1.83 mV at ff_hot over 30 samples and 1.90 mV over 100.
+
+## Controller power: clock tree as large as the registers
+
+The first flow run (flow/, stock clock-tree settings) put nine clkbuf_16 buffers and seven
+dummy loads on a tree of 88 registers. At the typical corner the tree took 36 of the
+controller's 89 uW (49 uA). The tree now uses clkbuf_4 alone, clusters of 30 sinks and no
+dummy loads: 15.8 uW for the tree, 68.2 uW (37.9 uA) in all, skew 0.17 ns, hold met at
+both corners. Two traps of OpenROAD's power report came up on the way. `set_power_activity
+-activity 0` stops with a domain error, and `-activity` gave the same figure for 0.1 and 0.5
+(394 uA), so flow/activity.tcl sets transition densities per ns instead.
+
+## Model ramp: sampling instant misplaced
+
+The model's test bench (benches/model/model_tb.sv) first took the first conversion's
+sampling instant as 150 ns after the ramp's start, which is where smpt falls within a
+conversion. Reset release, its two-stage synchroniser and the wait for ph0 come first, so
+the instant is 400 ns after the start. A steeper ramp in tests/test_model.py gave codes one
+LSB off the expected ones, and the bench's comment and the test now use 400 ns. The DNL and
+ENOB figures do not depend on it, since the slow ramp moves 0.016 LSB a conversion and the
+sine is coherent.
