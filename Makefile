@@ -45,13 +45,13 @@ sim-model: gds
 flow:
 	signoff sim signoff/nintri.toml flow --corner tt --out $(BUILD)/flow
 
-# the datasheet's curves, from a finished `signoff run signoff/nintri.toml` (PLOT_RUN) and
-# make offset-300; the PNGs are committed with this generator
+# the datasheet's curves and the controller's routed layout, from a finished `signoff run
+# signoff/nintri.toml` (PLOT_RUN) and make offset-300; the PNGs are committed with doc/plots.py
 PLOT_RUN ?= $(BUILD)/signoff/nintri/spec
 plots:
 	$(PYTHON) doc/plots.py --ota-loop $(PLOT_RUN)/ota/ff_hot/ota_loop_1.txt \
 	  --tri-wave $(PLOT_RUN)/tri/tt/tri_wave.txt --model-run $(PLOT_RUN)/model/tt_sample_1 \
-	  --offset-runs $(BUILD)/offset-300/spec/offset --out doc
+	  --offset-runs $(BUILD)/offset-300/spec/offset --flow-run $(PLOT_RUN)/flow/tt --out doc
 
 # comparator offset at tt over 300 mismatch samples, outside CI
 offset-300:

@@ -53,8 +53,9 @@ those were built later and the entry names them.
      - No change to the circuit, since a larger walk would spend the range margin of R3.
        The designed walk catches it for part of the spread, and the datasheet states the
        escape.
-     - logic bench: code[0] stuck at 0 or 1 escapes at a walk of 0 and is caught by BIT at
-       0.05 code a step and with each corner's model parameters (walks of 0.034 to 0.036)
+     - logic bench on the model (CI run of commit 23773c3): code[0] stuck at 0 or 1 escapes
+       at a walk of 0 and is caught by BIT at 0.05 code a step and with each corner's model
+       parameters (walks of 0.034 to 0.036); doc/datasheet.md, Self-test coverage
    * - R5
      - The two preamble conversions fell inside "the first 12 conversions after reset", so
        the first differences were -107 and 0.

@@ -117,12 +117,25 @@ def model_selftest(run_folder, path):
     save(figure, path)
 
 
+def controller_layout(flow_folder, path):
+    from PIL import Image
+
+    found = glob.glob(os.path.join(flow_folder, "reports", "*", "*", "*", "final_all.webp.png"))
+    if len(found) != 1:
+        raise SystemExit(f"{flow_folder}: {len(found)} final_all pictures, one expected")
+    picture = Image.open(found[0]).convert("RGB")
+    picture.thumbnail((360, 360))
+    picture.quantize(colors=64).save(path, optimize=True)
+    print(f"wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ota-loop", help="ota_loop_N.txt of an ota run")
     parser.add_argument("--offset-runs", help="folder of an offset run's samples")
     parser.add_argument("--tri-wave", help="tri_wave.txt of a tri run")
     parser.add_argument("--model-run", help="run folder of one model bench run")
+    parser.add_argument("--flow-run", help="run folder of the flow bench")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     if args.ota_loop:
@@ -134,6 +147,8 @@ def main(argv=None):
     if args.model_run:
         model_linearity(args.model_run, os.path.join(args.out, "model_linearity.png"))
         model_selftest(args.model_run, os.path.join(args.out, "model_selftest.png"))
+    if args.flow_run:
+        controller_layout(args.flow_run, os.path.join(args.out, "controller_layout.png"))
     return 0
 
 

@@ -33,13 +33,15 @@ OTA wakes.
 
 ## Results
 
-Every figure below is from the CI run of commit 37bd407 (`.ci/run` on a clean clone:
+Every figure below is from the CI run of commit 23773c3 (`.ci/run` on a clean clone:
 `signoff run signoff/comparator.toml` and `signoff run signoff/nintri.toml`, tables in
-build/signoff/NAME/spec/table.md). The comparator is drawn (layout/comparator.py), passes
-KLayout's and Magic's DRC and an LVS match, and every run that contains it simulates its
-extracted netlist with capacitance: the offset row and the whole-circuit dc and tri runs.
-Every other block is simulated from its schematic, with estimated wire loads. No figure
-comes from the model, which is not built yet.
+build/signoff/NAME/spec/table.md). Both configurations end in SIGNOFF PASS. The comparator
+is drawn (layout/comparator.py), passes KLayout's and Magic's DRC and an LVS match, and
+every run that contains it simulates its extracted netlist with capacitance. Every other
+block is simulated from its schematic, with estimated wire loads. Model figures come from
+the real-number model (model/), whose parameters come from block runs at the same corner
+and mismatch sample. doc/datasheet.md has the margins, the curves and the self-test's
+coverage.
 
 | row | limit | worst figure (where) | source | status |
 |---|---|---|---|---|
@@ -48,15 +50,20 @@ comes from the model, which is not built yet.
 | dc_error | at most 2 LSB | 0 (every corner) | schematic, comparator extracted | met |
 | step_min_tt | at least 5 codes | 6 (tt) | schematic, comparator extracted | met |
 | step_max_tt | at most 7 codes | 6 (tt) | schematic, comparator extracted | met |
-| step_min | at least 5 codes | 5 (ss_cold) | schematic, comparator extracted | met |
+| step_min | at least 5 codes | 5 (ss_cold, ss_hot) | schematic, comparator extracted | met |
 | step_max | at most 7 codes | 6 (every corner) | schematic, comparator extracted | met |
-| idd_conv | at most 200 uA | 32.4 uA (tt), analog part only | schematic, comparator extracted | met |
+| idd_conv | at most 200 uA | 32.4 uA (tt), analog part; controller 37.9 uA more (flow estimate) | schematic, comparator extracted | met |
 | ota_pm | at least 60 deg | 68.5 deg (ff_hot) | schematic | met |
 | bias_startup | at most 20 us | 3.6 us (ss_cold, 100 us ramp) | schematic | met |
-| selftest_pass, model_agreement | | | | not measured: the model is not built |
-| dnl, enob (stretch) | | | | not measured: the model is not built |
-| logic_bench, logic_reset | | | | not measured: not built |
-| flow_violations, flow_setup, flow_hold | | | | not measured: the flow is not built |
+| selftest_pass | at least 1 | 1 in 40 of 40 samples (10 a corner) | model | met |
+| model_agreement | at most 0.5 code | 0 (every corner) | model beside schematic | met |
+| dnl (stretch) | at most 0.3 LSB | 0.095 LSB (ff_hot, sample 2) | model, 40 samples | met |
+| enob (stretch) | at least 7.6 bit | 7.96 bit (ff_hot, sample 9) | model, 40 samples | met |
+| logic_bench | 0 failed checks | 0 | controller RTL around the model, Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | controller RTL, Icarus | met |
+| flow_violations | 0 | 0 | controller, stock OpenROAD flow | met |
+| flow_setup | at least 0 ns | 1.285 ns (slow library) | routed controller, 5 % derate | met |
+| flow_hold | at least 0 ns | 0.121 ns (fast library) | routed controller, 5 % derate | met |
 | ota_gain_range (own) | at least 40 dB | 45.3 dB (ff_hot) | schematic | met |
 | bias_current_cmp (own) | 2.5 to 10 uA | 3.58 (ss_cold) to 7.21 (ff_hot) | schematic | met |
 | bias_current_ota (own) | 2.5 to 10 uA | 3.56 (ss_cold) to 7.16 (ff_hot) | schematic | met |
@@ -81,19 +88,30 @@ The offset row holds a 30-sample sigma. signoff/comparator.toml holds the same r
 comparator alone (1.41 to 1.83 mV over the four corners, extracted). The command of `make
 offset-300`, run with `-j 8` on the extracted layout of commit 37bd407, gave 1.66 mV over
 300 samples at tt (34 CPU-minutes, 4.5 minutes); on the schematic of commit 6380521, before the StrongARM's cross
-pairs were widened, it gave 2.05 mV. The dc run's idd_ua is the analog part alone: the controller runs in Icarus and
-draws nothing from the deck's supply.
+pairs were widened, it gave 2.05 mV. The dc run's idd_ua is the analog part alone: the
+controller runs in Icarus and draws nothing from the deck's supply, so the flow bench prints
+its estimate (logic_idd_ua) and the datasheet sums the two, about 70 uA.
 
-Two planted faults are caught in CI: tests/faults/bias_sense_on_pg.patch (the bias never
-starts, row bias_startup) and tests/faults/comparator_open_pair_gate.patch (a finger of the
-input pair without its gate contact, caught by LVS). The crossings of process, supply,
-temperature and passives that the specification's ranges allow, and a whole-circuit run
-with mismatch at ss_cold, are in doc/corners.md; every row held there. The design review's
-findings and their coverage are in doc/design_review.rst, and the design failures met in
-doc/failures.md.
+The model bench runs the comparator's offset search on the extracted layout, a .noise
+estimate of the comparator's noise, ac runs of the DAC for each bit's weight and a short
+integrator run across a turn for the up and down steps, then the model in Icarus: three
+triangle periods from reset (the verdict and the third period's code range, which must stay
+within 17 to 254), a slow ramp (DNL from code density) and a coherent sine (ENOB). The tri
+bench runs the whole circuit from reset, then the same block runs and the model over c0 to
+c11, and prints model_err.
 
-What is not met or not built yet is listed in signoff/pending, which CI prints. The
-verdict is SIGNOFF OPEN until that list is empty.
+Four planted faults are caught in CI: tests/faults/bias_sense_on_pg.patch (the bias never
+starts, row bias_startup), tests/faults/comparator_open_pair_gate.patch (a finger of the
+input pair without its gate contact, caught by LVS), tests/faults/cs_extra_unit.patch (Cs
+drawn with a seventh unit: the model bench's third period runs past code 254) and
+tests/faults/bist_window_late.patch (the verdict window opens one conversion late, row
+logic_bench). The crossings of process, supply, temperature and passives that the
+specification's ranges allow, and a whole-circuit run with mismatch at ss_cold, are in
+doc/corners.md; every row held there. The design review's findings and their coverage are in
+doc/design_review.rst, and the design failures met in doc/failures.md.
+
+signoff/pending lists what is not met or not built, and CI prints it. At this commit it is
+empty.
 
 ## Layout
 
@@ -117,49 +135,60 @@ mirrored inside a substrate guard ring. `make gds` builds build/gds/comparator.g
 | test | in | 1 runs the self-test; synchronised on clk and acted on at the next conversion; a low of at least two clocks restarts a running self-test |
 | code[7:0] | out | result of the last conversion, floor(256 vin / vref) |
 | done | out | high for the clock in which code changes; low during the two preamble conversions of a self-test |
-| pass, f_sv, f_osc, f_bit, bist_done | out | self-test verdict, driven low until the verdict logic is built |
+| pass, f_sv, f_osc, f_bit, bist_done | out | self-test verdict and flags, valid while bist_done = 1, held until the next rising test or reset |
 
 ## Use
 
 Two commands do everything on a fresh machine with the tools listed below. The first
-runs the whole circuit converting eight DC levels at tt. The second installs pytest and
-klayout, builds the controller and the comparator's layout, passes the tests, and ends with
-`signoff run` on every configuration in signoff/. CI (`.ci/run`) installs make and the
-Python packages, runs the second and prints signoff/pending.
+runs the whole circuit converting eight DC levels at tt. The second installs the Python
+packages of requirements.txt, builds the controller and the comparator's layout, passes the
+tests, and ends with `signoff run` on every configuration in signoff/. CI (`.ci/run`)
+installs make and the Python packages, runs the second and prints signoff/pending.
 
 ```
 make sim-dc
 make test
 ```
 
-Longer runs, outside CI: `make sim-tri` runs the self-test from reset at tt, `make
-offset-300` the comparator offset over 300 samples, `make tri-mc` the self-test at ss_cold
+Longer runs, outside CI: `make sim-tri` runs the self-test from reset at tt with the model
+beside it, `make sim-model` the model's block runs and the model at tt, `make flow` the
+controller through the OpenROAD flow, `make plots` the datasheet's PNGs from a finished
+sign-off run, `make offset-300` the comparator offset over 300 samples, `make tri-mc` the self-test at ss_cold
 over 5 mismatch samples, and `make crossings` each block's shortest bench at the six
 crossings of benches/crossings.toml, then tri at the worst (results in doc/corners.md).
 
-Tools: ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with pytest and klayout (the
-pip package), GNU make, Magic and Netgen (for the sign-off's DRC, LVS and extraction), the
-SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off. Only a run whose last
+Tools: ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with pytest, klayout (the pip
+package) and matplotlib, GNU make, Magic and Netgen (for the sign-off's DRC, LVS and
+extraction), OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, the SKY130
+kit under `$PDK_ROOT`, and `signoff`, the project's sign-off. Only a run whose last
 line is SIGNOFF PASS is signed off.
 
 ## CPU time
 
-Each whole-circuit run must stay within 5 CPU-minutes at tt.
+Each whole-circuit run must stay within 5 CPU-minutes at tt and a model run within 45 s.
 
-| bench | what runs | CPU time at tt |
+| bench | what runs | CPU time |
 |---|---|---|
-| dc | whole circuit, comparator extracted, 13.5 us | 66 s |
-| tri | whole circuit, comparator extracted, 19.5 us | 101 s |
-| gen_step | bias, OTA, integrator, references and sampling load through a turn, 5 samples | 171 s (34 s a sample) |
-| offset | extracted comparator, 11-step trip search, 30 samples | 175 s (5.8 s a sample) |
-| ota | loop gain in two states and gain over the output range | 10 s |
-| startup | bias from two supply ramps | 2.4 s |
-| start | references, bias, OTA, integrator, sampler and DAC to c0, two pin levels | 21 s |
+| dc | whole circuit, comparator extracted, 13.5 us | 66 s at tt (a) |
+| tri | whole circuit, comparator extracted, 19.5 us, then the model's block runs and the model over c0..c11 | 118 to 138 s at the four corners (b) |
+| model | offset search, .noise, DAC ac runs, integrator across a turn, then three model runs in Icarus | 16 to 20 s a sample, 40 samples (b) |
+| gen_step | bias, OTA, integrator, references and sampling load through a turn, 5 samples | 171 s (34 s a sample) at tt (a) |
+| offset | extracted comparator, 11-step trip search, 30 samples | 175 s (5.8 s a sample) at tt (a) |
+| ota | loop gain in two states and gain over the output range | 10 s at tt (a) |
+| startup | bias from two supply ramps | 2.4 s at tt (a) |
+| start | references, bias, OTA, integrator, sampler and DAC to c0, two pin levels | 21 s at tt (a) |
+| logic | 28 cases and 31 converter faults on the model in Icarus | 4.9 s (c) |
+| reset | two controllers from an unknown start in Icarus | 1.1 s (c) |
+| flow | the controller through the stock OpenROAD flow, two cores | 210 s, 156 s wall (b) |
 
-Each is the user time of one `signoff sim signoff/nintri.toml BENCH --corner tt -j 1` of
-commit 37bd407, with the seven benches running side by side. CI on that commit took
-6 min 47 s on 8 cores and 50 CPU-minutes in all (user time of `.ci/run` on a clean clone
-with an empty HOME); a machine with fewer cores takes longer in proportion.
+(a) User time of one `signoff sim signoff/nintri.toml BENCH --corner tt -j 1` of commit
+37bd407, with seven benches running side by side; these decks have not changed since.
+(b) As the bench printed it (cpu_s, or the flow's own count) in the CI run of commit
+23773c3. (c) `signoff sim` of the working tree before commit 23773c3, same benches.
+
+CI on commit 23773c3 took 10 min 15 s on 8 cores, of which `make test` took 611 s, and
+73 CPU-minutes in all (71.2 user and 1.7 system, from `time` around `.ci/run` on a clean
+clone with an empty HOME). A machine with fewer cores takes longer in proportion.
 
 ## Files
 
@@ -167,9 +196,10 @@ with an empty HOME); a machine with fewer cores takes longer in proportion.
 |---|---|
 | analog/ | one leaf cell a file, and nintri_analog.sp, which only connects them |
 | layout/ | comparator.py, the comparator's layout in klayout.db |
-| rtl/ | the controller: nintri_ctrl, nintri_sar, nintri_gen, nintri_clkgate |
-| benches/ | plain ngspice decks, the d_cosim wrapper, crossings.toml, and block benches in benches/blocks/ |
-| model/ | measure.py (dc, tri, gen_step and start waveforms) and blocks.py (offset trip search, OTA loop gain, bias settling) |
+| rtl/ | the controller: nintri_ctrl, nintri_sar, nintri_gen, nintri_bist (verdict), nintri_clkgate |
+| flow/ | the controller's set-up for the stock OpenROAD flow (config.mk, SDC, the kit's clock gate) and flow.py, the flow bench |
+| benches/ | plain ngspice decks, the d_cosim wrapper, crossings.toml, block benches in benches/blocks/, the model's block decks and Icarus bench in benches/model/, the logic and reset benches in benches/logic/ |
+| model/ | the real-number model (nintri_core.sv, nintri_model.sv), modelrun.py (the model and tri benches, DNL and ENOB), params.py (block runs), measure.py (dc, tri, gen_step and start waveforms) and blocks.py (offset trip search, OTA loop gain, bias settling) |
 | signoff/ | nintri.toml, comparator.toml, the locked limits copy, pending |
 | tests/ | pytest cases, the controller's Icarus bench, cases/, faults/ |
-| doc/ | design_review.rst, failures.md, corners.md, comparator_layout.png (made by `make doc/comparator_layout.png`) |
+| doc/ | datasheet.md, design_review.rst, failures.md, corners.md, the PNGs (made by `make plots` with doc/plots.py, and `make doc/comparator_layout.png`) |

@@ -1,0 +1,252 @@
+# NINTRI datasheet
+
+NINTRI is an 8-bit, 1 MS/s charge-redistribution SAR ADC on SKY130 for on-die supply and
+thermal telemetry. It converts a single-ended input between 0 and a 1.2 V reference in ten
+clocks of a 10 MHz clock, from one 1.71 to 1.89 V supply over -40 to 110 C. A built-in
+self-test feeds a switched-capacitor triangle through the input mux, and the controller
+reads its code steps back as a pass bit and three fault flags. The production tester starts
+the self-test with one pin and reads the verdict about 0.22 ms later.
+
+The analog core is a transmission-gate input mux and bottom-plate sampler, a binary-weighted
+DAC of 256 cap_mim_m3_1 units, a comparator (PMOS preamplifier on res_high_po loads, a
+StrongARM latch and an SR latch), and the triangle generator: a switched-capacitor
+integrator (Cs = 6 units, Ci = 256 units) around a Miller two-stage OTA with a
+beta-multiplier bias. Three resistor strings on vref give the SAR's common mode vcm and the
+generator's own taps vcmi, vcmw and vstart. The controller is synthesisable SystemVerilog
+(rtl/): the phase counter and SAR register, the generator's sequencer and the verdict logic.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V, analog and logic |
+| vref | analog in | 1.2 V reference; must be valid 4 us before rst_n or test rises |
+| vin | analog in | input, 0 to vref |
+| clk | in | 10 MHz |
+| rst_n | in | reset, asserted low asynchronously, released on the clock |
+| test | in | 1 runs the self-test; a low must last at least two clocks |
+| code[7:0] | out | result of the last conversion |
+| done | out | high for the clock in which code changes |
+| pass | out | self-test verdict: 1 when no flag fired; valid while bist_done = 1 |
+| f_sv, f_osc, f_bit | out | successive-value, oscillation and bit-fault flags; valid while bist_done = 1 |
+| bist_done | out | 1 once the verdict is out; held until the next rising test or reset |
+
+## Conversion
+
+A conversion takes ten clocks, phases ph0 to ph9 of 100 ns each. The input is tracked on
+every bottom plate in ph0 and ph1, and sampled at the falling clock edge inside ph1 (150 ns
+after the conversion starts), when the top plate opens. Bits 7 to 0 are tried at the rising
+edges of ph2 to ph9. The DAC settles for 50 ns and the comparator is strobed in the second
+half of each of those clocks (cmpclk, eight strobes a conversion). The code is registered at
+the rising edge that starts the next ph0, and done is high for that clock.
+
+| time from the start of a conversion | event |
+|---|---|
+| 0 to 150 ns | track |
+| 150 ns | sampling instant |
+| 200 to 950 ns | bits 7 to 0, one a clock; strobe at 250 ns, 350 ns, ... 950 ns |
+| 1000 ns | code valid, done high for 100 ns (the next conversion's ph0) |
+
+The result is code = floor(256 vin / vref). After rst_n rises, its two-stage synchroniser
+and the first ph0 come before the first conversion. The test pin decides the mode at each
+ph0.
+
+## Self-test
+
+With test high, the mux selects the triangle, and each conversion is followed by one step of
+the integrator: 6/256 of vref (28.1 mV, six codes), up for 36 conversions and down for 36.
+Two preamble conversions (c-2, c-1) wake the OTA and reset the integrator to vstart
+(0.100 V), with done low and code unchanged. The first done of a self-test is c0, at about
+code 21. The triangle spans codes 21 to about 237 and has a period of 72 conversions.
+
+The controller takes d[n] = code[n] - code[n-1] and judges the third period, n = 145 to 216
+(36 up and 36 down differences):
+
+| flag | fires when |
+|---|---|
+| f_sv | three successive d are 0 |
+| f_osc | the count of positive minus negative d ends with a magnitude above 3 |
+| f_bit | any \|d\| lies outside 5 to 7 |
+
+One clock after the done of c216, bist_done rises and pass = 1 if no flag fired: 2191
+clocks (219.1 us) after the ph0 at which the self-test starts, or 2193 clocks after rst_n
+rises with test high (logic bench). The verdict and flags are held, also with test low, until the
+next rising test or reset. The triangle runs on until test falls, and test falling returns
+the converter to conversion mode at the next ph0 with the OTA powered down.
+
+## Modes and reset
+
+| condition | behaviour |
+|---|---|
+| rst_n low | every register cleared at once; code 0, done 0, verdict outputs 0 |
+| rst_n rising | released on the second rising clock; starts in the mode that the synchronised test pin gives |
+| test rising | seen after three clocks of synchroniser; bist_done, pass and the flags clear on the fourth clock edge after the pin rises, and the self-test starts at the next ph0 |
+| test low for two clocks or more during a self-test | the self-test starts again from its preamble |
+| test falling | conversion mode from the next ph0 |
+
+Timing requirements for the tester:
+
+- vref must be valid 4 us before rst_n or test rises, so that vcmi, vcmw and vstart settle
+  within 0.1 LSB before the triangle's first step (design review D4; row gen_tap_settle).
+- A low on test must last at least two clocks. A shorter low can fall between two samples
+  of the synchroniser, and the old verdict then stays (design review E5).
+- The verdict is read while bist_done = 1.
+
+## Results
+
+Every figure in this table is from the CI run of commit 23773c3 (`.ci/run` on a clean
+clone; `signoff run signoff/nintri.toml`, whose table is build/signoff/nintri/spec/table.md).
+The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 110 C) and
+ff_hot (1.89 V, 110 C), the slow corners with high and the fast corner with low resistors
+and capacitors. The comparator is simulated from its extracted layout (capacitance) in
+every run that holds it; the other blocks from their schematics with estimated wire loads.
+Model figures come from the real-number model, whose parameters come from block runs at the
+same corner and mismatch sample. The margin is the distance from the worst figure to the
+nearest limit.
+
+| row | limit | worst figure (where) | margin | source |
+|---|---|---|---|---|
+| cmp_offset_sigma | at most 4 mV | 1.83 mV (ff_hot, sigma of 30 samples) | 2.17 mV | extracted |
+| dc_error_tt, dc_error | at most 2 LSB | 0 LSB (every corner) | 2 LSB | schematic, comparator extracted |
+| step_min_tt, step_max_tt | 5 to 7 codes | 6 (tt) | 1 code | schematic, comparator extracted |
+| step_min | at least 5 codes | 5 (ss_cold, ss_hot) | 0 | schematic, comparator extracted |
+| step_max | at most 7 codes | 6 (every corner) | 1 code | schematic, comparator extracted |
+| idd_conv | at most 200 uA | 32.4 uA (tt), analog part | 167.6 uA | schematic, comparator extracted |
+| ota_pm | at least 60 deg | 68.5 deg (ff_hot) | 8.5 deg | schematic |
+| bias_startup | at most 20 us | 3.6 us (ss_cold, 100 us ramp) | 16.4 us | schematic |
+| selftest_pass | at least 1 | 1 in 40 of 40 samples (10 a corner) | met in every sample | model |
+| model_agreement | at most 0.5 code | 0 (every corner) | 0.5 code | model beside schematic |
+| dnl (stretch) | at most 0.3 LSB | 0.095 LSB (ff_hot, sample 2) | 0.205 LSB | model, 40 samples |
+| enob (stretch) | at least 7.6 bit | 7.96 bit (ff_hot, sample 9) | 0.36 bit | model, 40 samples |
+| logic_bench | 0 failed checks | 0 | | RTL around the model, Icarus |
+| logic_reset | 0 unknown outputs | 0 | | RTL, Icarus |
+| flow_violations | 0 | 0 | | routed controller |
+| flow_setup | at least 0 ns | 1.285 ns (slow) | 1.285 ns | routed controller, 5 % derate |
+| flow_hold | at least 0 ns | 0.121 ns (fast) | 0.121 ns | routed controller, 5 % derate |
+
+The project holds its own rows beside these:
+
+| row | limit | worst figure (where) | margin | source |
+|---|---|---|---|---|
+| ota_gain_range | at least 40 dB | 45.3 dB (ff_hot, output at 0.08 V) | 5.3 dB | schematic |
+| bias_current_cmp | 2.5 to 10 uA | 3.58 (ss_cold) to 7.21 uA (ff_hot) | 1.08 uA | schematic |
+| bias_current_ota | 2.5 to 10 uA | 3.56 (ss_cold) to 7.16 uA (ff_hot) | 1.06 uA | schematic |
+| gen_step_min | at least 5.5 codes | 5.83 (ss_hot, sample 2) | 0.33 code | schematic, 5 samples a corner |
+| gen_step_max | at most 6.5 codes | 6.02 (ff_hot, sample 2) | 0.48 code | schematic, 5 samples a corner |
+| gen_walk | -0.02 to 0.08 code a step | +0.006 to +0.067 (ff_hot) | 0.013 code | schematic, 5 samples a corner |
+| astep_min | at least 5.5 codes | 5.92 (ss_hot) | 0.42 code | schematic, comparator extracted |
+| astep_max | at most 6.5 codes | 5.99 (ff_hot) | 0.51 code | schematic, comparator extracted |
+| start_level | 20 to 22 codes | 21.09 (ss_hot) to 21.58 (ff_hot, pin at 1.2 V) | 0.42 code | schematic |
+| gen_tap_settle | at most 4 us | 3.69 us (ss_hot, pin at 1.2 V) | 0.31 us | schematic |
+
+The code step of 5 at ss_cold and ss_hot is one conversion of c0 to c11 in which the
+analog step (5.92 to 5.94 codes) straddles a code boundary. The model gives the same codes
+over c0 to c11 at every corner (model_err 0; the mean step over c0 to c11 is 6.000 at tt
+and ff_hot and 5.909 at ss_cold and ss_hot on both).
+
+### The model's block runs
+
+The model bench runs four short block simulations at its corner and sample, then the model
+in Icarus. Over the 40 samples of the CI run:
+
+| parameter | block run | range over 40 samples |
+|---|---|---|
+| comparator offset | benches/offset.sp, trip search, extracted layout | -4.29 to +1.44 mV |
+| comparator noise | benches/blocks/cmp_noise.sp, .noise of the preamplifier referred to its input (an estimate; the StrongARM's noise is not in it) | 0.084 to 0.153 mV rms |
+| bit weights and top-plate parasitic | benches/model/dac_weights.sp, ac runs of the DAC | worst DNL 0.048 to 0.095 LSB |
+| integrator up and down steps | benches/model/gen_turn.sp, three steps up and three down on the real references, with a MIM capacitor for the DAC's bottom plates | up 5.93 to 6.03, down 5.85 to 5.95 codes |
+| walk | the same run, with vcmw's pumping taken out | +0.007 to +0.068 code a step |
+| OTA offset | the same run | -4.55 to +5.09 mV |
+
+Over the third period (n = 145 to 216) the model's codes stay within 23 to 249 (the bench
+fails outside 17 to 254), and its mean step is 5.90 to 5.97 codes. A model run costs 16 to
+20 CPU-seconds.
+
+## Supply current
+
+| part | current at tt, 1.8 V, 27 C | source |
+|---|---|---|
+| analog, conversion mode, generator powered down | 32.4 uA | dc bench, transient on transistors |
+| controller at 10 MHz, conversion mode | 37.9 uA (estimate) | flow bench, OpenROAD report_power on the routed controller, typical library |
+| total | about 70 uA, against 200 uA | sum |
+
+The controller's figure is an estimate. It takes the typical library, rst_n high, test low
+and cmp toggling every other clock, and lets OpenSTA propagate activity from those inputs;
+it is not from a simulation dump. The registers take 37.8 of its 68.2 uW and the clock tree
+15.8 uW. About 34 of the registers, those of the verdict logic, are clocked in conversion mode too.
+
+## Self-test coverage
+
+The logic bench (benches/logic/) runs the real controller around the model, with converter
+faults forced into it, and reports the verdict each gets. The table is its output in the
+CI run of commit 23773c3. Stuck bits are bits of the code register as the verdict logic
+sees it.
+
+| fault | verdict |
+|---|---|
+| code[1] to code[7] stuck at 0 or at 1 | caught (f_bit) |
+| code[0] stuck at 0 or at 1, ideal triangle without walk | escapes |
+| code[0] stuck at 0 or at 1, walk of 0.05 code a step | caught (f_bit) |
+| code[0] stuck at 0 or at 1, each corner's nominal parameters (walks 0.034 to 0.036) | caught (f_bit) |
+| one weight off (w5 = 29 units: missing codes) | caught (f_bit) |
+| offset of +3 or -3 LSB | escapes |
+| gain error of +5 % or -5 % | escapes |
+
+A stuck LSB escapes when the triangle revisits its own levels: with an exact step of 6 and
+no walk every code of the window has the same LSB, and every difference stays 6. Any walk,
+comparator noise or DAC mismatch moves the codes off that pattern. On an ideal triangle the
+escape was seen at walks of 0, 0.005, 0.01 and 0.02 code a step and not at 0.015 or from
+0.025 up. With the 40 parameter files of the CI run's model samples (walks 0.007 to 0.068,
+with their offsets, noise and weights), code[0] stuck at 0 or at 1 was caught in all 80
+cases. Those two scans were run by hand with the logic bench's functions
+(`benches/logic/logic.py`: compile_bench, run_case) on commit 23773c3; they are not part of
+CI. Offset and gain errors leave every step within 5 to 7, so the self-test does not see
+them: it checks the converter's step, not its accuracy, which the dc rows hold.
+
+## Curves
+
+![DNL and INL](model_linearity.png)
+
+DNL and INL of the model, from the code density of a slow ramp (16384 conversions over
+-2 to 258 LSB), at tt, sample 1 of the CI run of commit 23773c3.
+
+![self-test codes](model_selftest.png)
+
+The model's codes over three triangle periods from c0, the same run. The shaded window is
+the one the verdict logic judges.
+
+![first twelve codes](tri_codes.png)
+
+The first twelve codes of the self-test on transistors (schematic, comparator extracted),
+with vtri at each sampling instant in codes of vref/256, at tt in the same CI run.
+
+![OTA loop gain](ota_loop.png)
+
+The integrator OTA's loop gain in unity-gain reset, the lower of its two states, at ff_hot
+(the worst corner), from the ota bench of the same CI run (schematic).
+
+![comparator offset](offset_histogram.png)
+
+The comparator's input-referred offset over 300 fixed-seed mismatch samples at tt, on the
+extracted layout: `make offset-300` on commit 37bd407 (the comparator has not changed since).
+
+## Layout
+
+![comparator layout](comparator_layout.png)
+
+The comparator (layout/comparator.py, 5245 um2) passes KLayout's and Magic's DRC and an LVS
+match in `signoff run signoff/comparator.toml`. The input pair is one diffusion of 16
+fingers in common centroid (A B B A) with dummies at the ends, the res_high_po loads are
+interleaved straight segments, and the StrongARM and SR latch are mirrored inside a guard
+ring. The other analog blocks are not drawn yet.
+
+![controller layout](controller_layout.png)
+
+The controller after the stock OpenROAD flow on sky130hd (flow/): 4893 um2 of cells at 42 %
+utilisation, 88 registers, routed with no violation, from the flow bench of the CI run of
+commit 23773c3. The strobe's clock gate is the kit's sky130_fd_sc_hd__dlclkp on the inverted
+clock, cmpclk is a generated clock on its output, and the flow times the ss_n40C_1v60 and
+ff_n40C_1v95 libraries with a 5 % derate.
+
+The PNGs of this page are made by `make plots` (doc/plots.py) from the runs named here, and
+doc/comparator_layout.png by `make doc/comparator_layout.png`.
