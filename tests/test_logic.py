@@ -49,36 +49,23 @@ def test_escape_is_a_pass():
     assert not logic.is_escape(logic.parse_result(LINE))
 
 
-def test_params_known_answer():
-    values = logic.read_params(IDEAL.read_text())
-    assert values["vref_v"] == pytest.approx(1.2)
-    assert values["step_up_v"] == pytest.approx(6 * 1.2 / 256)
-    assert values["w7"] == 128 and values["w0"] == 1
-
-
 def test_params_override_keeps_the_rest():
-    text = logic.params_with(IDEAL.read_text(), {"gain": 0.95, "w5": 29.0})
-    values = logic.read_params(text)
+    ideal = logic.model_params.read_params(IDEAL)
+    values = logic.params_with(ideal, {"gain": 0.95, "w5": 29.0})
     assert values["gain"] == pytest.approx(0.95)
     assert values["w5"] == 29
     assert values["w4"] == 16 and values["vstart_v"] == pytest.approx(0.1)
-    assert len(values) == len(logic.read_params(IDEAL.read_text()))
+    assert set(values) == set(ideal)
+    assert ideal["gain"] == 1 and ideal["w5"] == 32
 
 
 def test_params_unknown_key_fails():
     with pytest.raises(KeyError):
-        logic.params_with(IDEAL.read_text(), {"gian": 0.95})
-
-
-@pytest.mark.parametrize("text", ["vref_v 1.2\n", "vref_v = \n", "vref_v = 1.2 V\n", "w0 = one\n",
-                                  "gain = nan\n", "w0 = 1\nw0 = 1\n"])
-def test_params_garbled_fails(text):
-    with pytest.raises(ValueError):
-        logic.read_params(text)
+        logic.params_with(logic.model_params.read_params(IDEAL), {"gian": 0.95})
 
 
 def test_case_steps_in_lsb_of_the_file():
-    base = logic.read_params(IDEAL.read_text())
+    base = logic.model_params.read_params(IDEAL)
     checks, faults = logic.cases(base, {"ideal": base})
     step4 = next(case for case in checks if case[0] == "step_4_model")
     assert step4[2]["step_up_v"] == pytest.approx(4 * 1.2 / 256)
@@ -99,22 +86,22 @@ def binary(tmp_path_factory):
 def test_bench_flags_a_bad_difference(binary):
     work, vvp = binary
     plusargs = {"synthetic": 1, "jump_at": 145, "jump": 2}
-    result = logic.run_case(work, vvp, 0, "jump", IDEAL.read_text(), plusargs, "0001")
+    result = logic.run_case(work, vvp, 0, "jump", logic.model_params.read_params(IDEAL), plusargs, "0001")
     assert (result["pass"], result["f_sv"], result["f_osc"], result["f_bit"]) == ("0", "0", "0", "1")
     assert result["verdicts"] == 1 and result["failures"] == 0
 
 
 def test_bench_counts_a_wrong_expectation(binary):
     work, vvp = binary
-    result = logic.run_case(work, vvp, 1, "ideal", IDEAL.read_text(), {}, "0001")
+    result = logic.run_case(work, vvp, 1, "ideal", logic.model_params.read_params(IDEAL), {}, "0001")
     assert result["pass"] == "1"
     assert result["failures"] == 1
 
 
 def test_bench_fails_without_parameters(binary):
     work, vvp = binary
-    with pytest.raises(RuntimeError):
-        logic.run_case(work, vvp, 2, "empty", "", {}, "1000")
+    with pytest.raises(logic.model_params.ParamsError):
+        logic.run_case(work, vvp, 2, "empty", {}, {}, "1000")
 
 
 def test_main_needs_a_folder(monkeypatch):

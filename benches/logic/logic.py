@@ -1,4 +1,3 @@
-import math
 import os
 import pathlib
 import re
@@ -6,13 +5,16 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model import params as model_params  # noqa: E402
+
 CASES = ROOT / "tests" / "cases"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 SOURCES = ["model/nintri_core.sv", "model/nintri_model.sv", "benches/logic/tb_logic.sv"]
 
 RESULT = re.compile(r"^result case=(\S+) verdicts=(\d+) pass=([01-]) f_sv=([01-]) "
                     r"f_osc=([01-]) f_bit=([01-]) failures=(\d+)$", re.MULTILINE)
-PARAM = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 FLAGS = ("pass", "f_sv", "f_osc", "f_bit")
 
 
@@ -25,36 +27,12 @@ def parse_result(text):
             "failures": int(failures)}
 
 
-def read_params(text):
-    values = {}
-    for line in text.splitlines():
-        line = line.split("#", 1)[0]
-        if not line.strip():
-            continue
-        match = PARAM.match(line)
-        if not match:
-            raise ValueError(f"cannot read parameter line '{line}'")
-        name, value = match.group(1), float(match.group(2))
-        if name in values:
-            raise ValueError(f"parameter {name} given twice")
-        if not math.isfinite(value):
-            raise ValueError(f"parameter {name} is {value}")
-        values[name] = value
-    return values
-
-
-def params_with(text, overrides):
-    read_params(text)
-    left = dict(overrides)
-    lines = []
-    for line in text.splitlines():
-        match = PARAM.match(line.split("#", 1)[0])
-        if match and match.group(1) in left:
-            line = f"{match.group(1)} = {left.pop(match.group(1))!r}"
-        lines.append(line)
-    if left:
-        raise KeyError(f"no such parameter: {', '.join(sorted(left))}")
-    return "\n".join(lines) + "\n"
+def params_with(values, overrides):
+    """The parameters of a case: a file's values with some replaced."""
+    unknown = sorted(set(overrides) - set(values))
+    if unknown:
+        raise KeyError(f"no such parameter: {', '.join(unknown)}")
+    return {**values, **overrides}
 
 
 def verdict_text(result):
@@ -69,7 +47,7 @@ def is_escape(result):
     return result["pass"] == "1"
 
 
-def cases(base, texts):
+def cases(base, sets):
     lsb = base["vref_v"] / 256
 
     def steps(up, down=None):
@@ -112,8 +90,8 @@ def cases(base, texts):
                 faults.append((f"code[{bit}] stuck at {level}, walk {walk:g}", "ideal",
                                steps(6 + walk, 6 - walk), {"stuck_bit": bit, "stuck_level": level}))
     for corner in CORNERS:
-        if corner in texts:
-            walk = (texts[corner]["step_up_v"] - texts[corner]["step_down_v"]) / 2 / lsb
+        if corner in sets:
+            walk = (sets[corner]["step_up_v"] - sets[corner]["step_down_v"]) / 2 / lsb
             for level in (0, 1):
                 faults.append((f"code[0] stuck at {level}, {corner} (walk {walk:.3f})", corner, {},
                                {"stuck_bit": 0, "stuck_level": level}))
@@ -141,9 +119,9 @@ def compile_bench(work, files):
     return binary
 
 
-def run_case(work, binary, index, name, params_text, plusargs, expect):
+def run_case(work, binary, index, name, values, plusargs, expect):
     params = work / f"params_{index:02d}.txt"
-    params.write_text(params_text)
+    model_params.write_params(params, values, [f"logic bench case {name}"], [])
     args = ["vvp", "-n", str(binary), f"+params={params}", f"+seed={index + 1}", f"+name=case{index}"]
     args += [f"+{key}={value}" for key, value in plusargs.items()]
     if expect:
@@ -167,27 +145,26 @@ def main(argv):
     work = pathlib.Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
 
-    texts = {"ideal": (CASES / "model_params_ideal.txt").read_text()}
+    sets = {"ideal": model_params.read_params(CASES / "model_params_ideal.txt")}
     for corner in CORNERS:
         path = CASES / f"model_params_{corner}.txt"
         if path.exists():
-            texts[corner] = path.read_text()
+            sets[corner] = model_params.read_params(path)
         else:
             print(f"corner {corner}: {path.name} is missing, so the case fails")
-    base = read_params(texts["ideal"])
 
     binary = compile_bench(work, sources())
-    checks, faults = cases(base, {name: read_params(text) for name, text in texts.items()})
+    checks, faults = cases(sets["ideal"], sets)
     failures = 0
     index = 0
     print("checks of the verdict logic on the model")
     for name, source, overrides, plusargs, expect in checks:
-        if source not in texts:
+        if source not in sets:
             print(f"case {name}: not run, no parameters: 1 failed check")
             failures += 1
             index += 1
             continue
-        result = run_case(work, binary, index, name, params_with(texts[source], overrides),
+        result = run_case(work, binary, index, name, params_with(sets[source], overrides),
                           plusargs, expect)
         index += 1
         failures += result["failures"]
@@ -202,7 +179,7 @@ def main(argv):
     print("|---|---|---|---|---|---|")
     escapes = []
     for name, source, overrides, plusargs in faults:
-        result = run_case(work, binary, index, name, params_with(texts[source], overrides),
+        result = run_case(work, binary, index, name, params_with(sets[source], overrides),
                           plusargs, "")
         index += 1
         failures += result["failures"]
