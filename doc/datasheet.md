@@ -68,9 +68,10 @@ The controller takes d[n] = code[n] - code[n-1] and judges the third period, n =
 | f_osc | the count of positive minus negative d ends with a magnitude above 3 |
 | f_bit | any \|d\| lies outside 5 to 7 |
 
-One clock after the done of c216, bist_done rises and pass = 1 if no flag fired: 2191
-clocks (219.1 us) after the ph0 at which the self-test starts, or 2193 clocks after rst_n
-rises with test high (logic bench). The verdict and flags are held, also with test low, until the
+One clock after the done of c216, bist_done rises and pass = 1 if no flag fired. The logic
+bench checks that clock in every case. Counted from the sequence (two preamble conversions
+and c0 to c216, ten clocks each, then one clock), that is 2191 clocks (219.1 us) after the
+ph0 at which the self-test starts, or 2193 clocks after rst_n rises with test high. The verdict and flags are held, also with test low, until the
 next rising test or reset. The triangle runs on until test falls, and test falling returns
 the converter to conversion mode at the next ph0 with the OTA powered down.
 
