@@ -4,10 +4,10 @@ comparator input-referred offset, binary search on the trip point
 .param vcm_in = 0.9
 .include analog/bias.sp
 Vdd vdd 0 {vdd}
-* inp = rep: 32 unit caps plus wiring, fed through the replica switch
+* inp = rep: 256 unit caps plus wiring, the same source as top
 Vinp sp 0 {vcm_in}
-Rp sp inp 2k
-Cp inp 0 0.33p
+Rp sp inp 500
+Cp inp 0 2.5p
 * inn = top: 256 unit caps plus parasitics, fed from the dac drivers
 Vinn sn 0 {vcm_in}
 Rn sn inn 500

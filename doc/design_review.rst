@@ -331,3 +331,49 @@ in README.md unless a row says otherwise.
        at that synchronised edge (C3, E5).
      - logic bench cases low_pulse_in_run, low_pulse_over_frame and the restart cases of
        F4
+
+Review of the mended comparator and sampler
+-------------------------------------------
+
+The circuit of commit 27825cb was read and run with vcm held by an ideal source and with
+levels a quarter LSB from a transition (H1, H2). The fixes were found by converting one level
+at a time with top, rep, the preamp's outputs and the DAC's plates saved; the revised plan was
+then reviewed once more by reading, hand arithmetic and small decks of the reviewer's own
+(K entries). Figures under "covered by" are from the CI run named in README.md unless a row
+says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - H1
+     - vcm is kicked by each input step (0.39 to 0.81 V in the dc-steps run) and the
+       converter's error followed it: at ff_hot 254.75 LSB read 255 at vcm 0.65 to 0.80 V
+       and 254 at 0.62 V.
+     - breaks dc_steps_exact
+     - The error, not vcm, was made independent of the input's history: a replica of
+       256 Cu with the same six switch units as top, both straight on vcm, and switch gates
+       that turn off on slow edges, so top and rep take the same share of the switches'
+       charge at any vcm (analog/sampler.sp, analog/cdac.sp). vcm still moves 0.40 to
+       0.80 V; the comparator's offset rows hold 0.3, 0.6 and 0.9 V.
+     - own rows dc_steps_exact (prints vcm's range) and sampler_toprep, every corner
+   * - H2
+     - A static error of about +0.25 LSB with vcm held: 191.75 LSB read 192 at ff_hot, 63.75
+       LSB read 64 at ss_cold. Two causes were found. The top and replica switches opened
+       on fast edges and left 0.6 mV (0.13 LSB) between top and rep, because the channel
+       charge split by the impedance behind each plate (vs and its source behind top, vss
+       behind rep). At ss_cold the next trial bit's plate took 45 ns to reach vref through
+       its PMOS while the rejected bit fell in 2 ns, so top swung 354 mV past its new level
+       and crossed back 6 ns before the strobe, too late for the preamp.
+     - breaks dc_steps_exact
+     - Slow turn-off edges and the matched replica (H1) leave -0.1 to -0.3 mV; the vref
+       PMOS of bits 7 to 4 are nine times their gnd NMOS, so the plate reaches vref in
+       about 15 ns at ss_cold.
+     - own row dc_steps_exact at every corner; the dc-steps deck at the six crossings of
+       benches/crossings.toml, 0 wrong codes at each (`signoff sim benches/crossings.toml
+       dc_steps`, run outside CI on this circuit)

@@ -4,8 +4,8 @@ comparator preamp input-referred noise estimate
 Vdd vdd 0 {vdd}
 * source resistors of the bench kept quiet: the estimate is the comparator's own noise
 Vinp sp 0 {vcm_in} ac 1
-Rp sp inp 2k noisy=0
-Cp inp 0 0.33p
+Rp sp inp 500 noisy=0
+Cp inp 0 2.5p
 Vinn sn 0 {vcm_in}
 Rn sn inn 500 noisy=0
 Cn inn 0 2.5p

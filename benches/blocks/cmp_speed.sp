@@ -3,10 +3,10 @@ comparator decision time at 0.5 lsb, memory, overload recovery and hold
 .param half_lsb = {1.2/512}
 .include analog/bias.sp
 Vdd vdd 0 {vdd}
-* inp = rep: 32 unit caps plus wiring, fed through the replica switch
+* inp = rep: 256 unit caps plus wiring, the same source as top
 Vinp sp 0 {vcm_in}
-Rp sp inp 2k
-Cp inp 0 0.33p
+Rp sp inp 500
+Cp inp 0 2.5p
 * inn = top: 256 unit caps plus parasitics, fed from the dac drivers
 * cycle: -0.5 lsb, +0.5, -0.5, overload to 1, -0.5, overload to 0, +0.5
 Vinn sn 0 pwl(0 {vcm_in+half_lsb} 100n {vcm_in+half_lsb} 100.2n {vcm_in-half_lsb} 200n {vcm_in-half_lsb} 200.2n {vcm_in+half_lsb}

@@ -15,10 +15,10 @@ Rvin vin0 vin 1k
 Vin vin0 0 {vref/2}
 Xsam vin vtri vs tsel smpt top rep vcm vdd 0 sampler
 * the dac's 256 bottom plates as one mim (256 x 9.25 fF) on vs while smp is high; between
-* samples it holds the last sample, as the converged code does; rep's 32 units. the steps
+* samples it holds the last sample, as the converged code does; rep's 256 units. the steps
 * come from here, the model's start level from gen_start.sp on the real dac
 XCd top bot sky130_fd_pr__cap_mim_m3_1 w=34.25 l=34.25
-XCr rep 0 sky130_fd_pr__cap_mim_m3_1 w=12.01 l=12.01
+XCr rep 0 sky130_fd_pr__cap_mim_m3_1 w=34.25 l=34.25
 XMbn bot smp vs 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMbp bot smpb vs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * controls: 200 ps edges, 10 MHz phases, as the controller runs the preamble: a conversion of

@@ -173,3 +173,39 @@ the conversion count and the zero-run counter passed all 28 cases. The bench now
 after c180 of a good run (up/down count 36), after an SV mark in the window, after each kind
 of failing verdict and by reset inside the window. That mutant, planted as
 tests/faults/bist_restart_partial.patch, fails 12 checks.
+
+## NMOS top and replica switches out of headroom at a high vcm
+
+The first top and replica switches were seven LVT NMOS units against one. At ss_cold they
+measured 0.6 kohm at a vcm of 0.6 V and 18.9 kohm at 0.9 V, and a full-scale step up kicks
+vcm to about 0.86 V, so 5.5 mV (1.2 LSB) was left between top and rep at the sampling
+instant and a level at the centre of code 250 converted to 249. They became transmission
+gates on a held bus (analog/sampler.sp of commit 9ae9fc7), with PMOS units of w 2 and l 0.35
+because the kit's PMOS LVT starts at l 0.35 and narrower units left 1.8 mV. That version
+kept top - rep within 0.044 LSB in the sampler bench, which reads at code 2 and 253 only.
+
+## Sampled offset that followed vcm and the input level
+
+With the held bus, levels a quarter LSB below a transition converted one code high at
+ff_hot (254.75 LSB three times at vcm 0.65 to 0.80 V, 191.75 LSB at 0.70 V). Converting
+191.75 LSB at ff_hot showed why: when the top and replica switches opened, top took 0.2 mV
+and rep 0.8 mV, so 0.6 mV (0.13 LSB) was held between them before any bit was tried. The
+channel charge of a fast-opening switch splits by the impedances on its two sides. Behind
+top the bottom plates sit on vs, whose source is the mux and the 1 kohm pin, and behind rep
+they sat on vss, so the split differed and moved with vcm and the input level. A 256-unit
+replica with six units of switch, or the bus taken out, each left 0.6 mV. Slow turn-off
+edges, with the gates pulled by weak devices, let the channels empty into vcm's decoupling
+first, and the held difference fell to -0.05 mV (sym replica, no bus) and -0.09 to -0.20 mV
+(the old replica). The sampler now has a replica of 256 Cu with six units of switch, both
+straight on vcm, and weak gate drivers, and the float-window and bus delay chains are gone.
+
+## DAC trial too slow at ss_cold for the preamp
+
+With the sampler mended, 63.75 LSB still converted to 64 at ss_cold. At the bit-6 trial the
+top plate was 0.9 mV above rep, the right side, but the comparator kept the bit. Bit 7's
+plate fell to vss in 2 ns through its NMOS while bit 6's plate rose to vref over 45 ns
+through a PMOS with 1.2 V of gate drive, so top first swung 354 mV below rep and crossed
+back only 6 ns before the strobe, and the preamp's outputs were still 25 mV on the old side.
+The vref PMOS of bits 7 to 4 are now nine times the width of their gnd NMOS (w 18, 9, 4.5
+and 2.5); the plate reaches vref in about 15 ns, the preamp has settled by the strobe, and
+the level converts to 63.
