@@ -8,8 +8,11 @@ vtest test 0 0
 
 * one level a conversion; conversion k starts at 5.3 + k us and samples 150 ns into it.
 * eight at the bottom (0.75 and 1.25 LSB: codes 0 and 1) while vcm settles from power-up,
-* eight at the top (254.75 and 255.25: 254 and 255), eight at the bottom again, then a
-* quarter LSB either side of the 128, 64 and 192 transitions
+* eight at the top (254.25 first, then 255.25 and 254.75: 254 and 255), eight at the bottom
+* again, then a quarter LSB either side of the 128, 64 and 192 transitions. The first
+* conversion after each full-scale step sits a quarter LSB on the side that vcm's slew
+* pushes it to: vcm falls after the step up and pulls vs down through the source, and rises
+* after the step down
 * klu: the same codes as sparse at ss_cold, at 60 % of its cpu time
 .options klu
 .param lsb = {vref/256}
@@ -17,7 +20,7 @@ vinsrc vin_src 0 pwl(0 {0.75*lsb} 5.80u {0.75*lsb} 5.81u {1.25*lsb}
 + 6.80u {1.25*lsb} 6.81u {0.75*lsb} 7.80u {0.75*lsb} 7.81u {1.25*lsb}
 + 8.80u {1.25*lsb} 8.81u {0.75*lsb} 9.80u {0.75*lsb} 9.81u {1.25*lsb}
 + 10.80u {1.25*lsb} 10.81u {0.75*lsb} 11.80u {0.75*lsb} 11.81u {1.25*lsb}
-+ 12.80u {1.25*lsb} 12.81u {254.75*lsb} 13.80u {254.75*lsb} 13.81u {255.25*lsb}
++ 12.80u {1.25*lsb} 12.81u {254.25*lsb} 13.80u {254.25*lsb} 13.81u {255.25*lsb}
 + 14.80u {255.25*lsb} 14.81u {254.75*lsb} 15.80u {254.75*lsb} 15.81u {255.25*lsb}
 + 16.80u {255.25*lsb} 16.81u {254.75*lsb} 17.80u {254.75*lsb} 17.81u {255.25*lsb}
 + 18.80u {255.25*lsb} 18.81u {254.75*lsb} 19.80u {254.75*lsb} 19.81u {255.25*lsb}

@@ -404,7 +404,7 @@ def test_hold_prints_figures(tmp_path, capsys):
     assert "vcm_min_v = 0.4000" in out and "vcm_max_v = 0.8500" in out
 
 
-STEP_LEVELS = [0.75, 1.25] * 4 + [254.75, 255.25] * 4 + [0.75, 1.25] * 4 + [
+STEP_LEVELS = [0.75, 1.25] * 4 + [254.25, 255.25] + [254.75, 255.25] * 3 + [0.75, 1.25] * 4 + [
     127.75, 128.25, 63.75, 64.25, 191.75, 192.25]
 
 
@@ -425,7 +425,8 @@ def test_steps_all_exact(tmp_path):
     figures, report = measure.step_codes(steps_wave(tmp_path))
     assert figures["codes_wrong"] == 0
     assert [row["ideal"] for row in report] == [math.floor(level) for level in STEP_LEVELS]
-    assert report[8]["vin"] == pytest.approx(254.75 * 1.2 / 256, abs=1e-9)
+    assert report[8]["vin"] == pytest.approx(254.25 * 1.2 / 256, abs=1e-9)
+    assert report[8]["ideal"] == 254
 
 
 @pytest.mark.parametrize("index, code", [(0, 1), (29, 191), (9, 254), (15, 254)])
