@@ -372,8 +372,62 @@ says otherwise.
        and crossed back 6 ns before the strobe, too late for the preamp.
      - breaks dc_steps_exact
      - Slow turn-off edges and the matched replica (H1) leave -0.1 to -0.3 mV; the vref
-       PMOS of bits 7 to 4 are nine times their gnd NMOS, so the plate reaches vref in
-       about 15 ns at ss_cold.
+       PMOS of bits 7 to 4 are nine times their gnd NMOS, so the plate is within 10 mV of
+       vref 16 ns after the edge at ss_cold.
      - own row dc_steps_exact at every corner; the dc-steps deck at the six crossings of
        benches/crossings.toml, 0 wrong codes at each (`signoff sim benches/crossings.toml
        dc_steps`, run outside CI on this circuit)
+   * - K1
+     - With top straight on vcm, vcm's slew at the sampling instant drives Ctot dvcm/dt
+       through the pin's 1 kohm, the mux and the bottom-plate switches, and rep cannot cancel
+       it. The reviewer's decks (ideal vcm string of 1 to 4 uA, 4.1 pF) gave -0.13 to -0.49
+       LSB after a full-scale step up and +0.10 to +0.45 LSB after a step down at ss_cold.
+     - up to 0.27 LSB of the 0.25 LSB that dc_steps_exact allows, in the reviewer's decks
+     - No change to the circuit: its string is 1.1 uA with 7.3 pF of decoupling plus rep's
+       2.4 pF, and vcm slews about 0.06 mV/ns after a full-scale step. The dc-steps deck now
+       puts the first level after the step up a quarter LSB above its transition (254.25 LSB),
+       as the first level after the step down already sat a quarter LSB below one (0.75 LSB):
+       both read exactly at every corner.
+     - own row dc_steps_exact, every corner
+   * - K2
+     - The slow edge does not make top and rep take the same charge when a large resistance
+       sits behind vs: the reviewer's decks gave -0.84 mV (0.20 LSB) at ff_hot with vcm at
+       0.9 V and 2.5 kohm behind vs, and suggested three switch units instead of six.
+     - would break the sampler row at ff_hot
+     - Not seen in the circuit: converting 191.75 LSB (vs at 0.9 V, where the mux is
+       highest) right after eight conversions at 0.75 LSB held -0.18 mV (0.04 LSB) at ff_hot
+       with vcm at 0.74 V, and -0.03 mV at tt (whole-circuit deck outside CI). vcm reaches
+       0.80 V at most, not 0.9 V. Six units stay.
+     - own row sampler_toprep (0.062 LSB at most); dc_steps_exact at 191.75 LSB
+   * - K3
+     - The vref PMOS, with its well on vdd and 1.2 V of gate drive, is 39 times the
+       resistance per um of the gnd NMOS at ss_cold (7 at ff_hot), so nine times the width
+       does not make the two equally fast, and the MSB trial's swing past its level ends
+       about 22 ns after the edge in the reviewer's decks, not 15.
+     - the plan's sentence is wrong; no row is broken
+     - Sized on the ss_cold case: bit 7's PMOS is 18 um. In the circuit at ss_cold the bit-6
+       plate is within 10 mV of vref 16 ns after the edge and top crosses back about 34 ns
+       before the strobe; analog/cdac.sp says so. LVT devices with the well on vref were not
+       taken.
+     - dc_steps_exact at ss_cold (63.75 LSB reads 63)
+   * - K4
+     - After a full-scale step down vcm falls below the 0.35 V that the sampler row names.
+     - minor
+     - In the circuit vcm stays within 0.40 to 0.80 V in the dc-steps run at every corner and
+       crossing; the comparator's offset rows hold 0.3 V.
+     - dc_steps prints vcm_min_v and vcm_max_v
+   * - K5
+     - The plan's drawn-core table places only the DAC's 256 units, not rep's 256, so the
+       equal load that H1 relies on is unchecked once drawn.
+     - open until the DAC is drawn
+     - rep's array is to be drawn mirrored beside the DAC's, with the same top-plate wiring and
+       dummies, and its parasitic compared with top's on the extracted cell.
+     - not covered yet: the DAC is not drawn
+   * - K6
+     - The DC budget gives the comparator's systematic offset 0.5 LSB while dc_steps_exact
+       needs every systematic term together under 0.25 LSB.
+     - wording
+     - The 0.25 LSB row holds the sum with nominal devices, where the comparator's offset is
+       -0.04 to +0.43 mV (up to 0.09 LSB, the model's block runs of the CI run); the 0.5 LSB
+       share belongs to the 2 LSB dc rows.
+     - own row dc_steps_exact

@@ -8,7 +8,8 @@ reads its code steps back as a pass bit and three fault flags. The production te
 the self-test with one pin and reads the verdict about 0.22 ms later.
 
 The analog core is a transmission-gate input mux and bottom-plate sampler, a binary-weighted
-DAC of 256 cap_mim_m3_1 units, a comparator (PMOS preamplifier on res_high_po loads, a
+DAC of 256 cap_mim_m3_1 units with a replica plate of 256 units for the comparator's other
+input, a comparator (PMOS preamplifier on res_high_po loads, a
 StrongARM latch and an SR latch), and the triangle generator: a switched-capacitor
 integrator (Cs = 6 units, Ci = 256 units) around a Miller two-stage OTA with a
 beta-multiplier bias. Three resistor strings on vref give the SAR's common mode vcm and the
@@ -35,7 +36,10 @@ generator's own taps vcmi, vcmw and vstart. The controller is synthesisable Syst
 
 A conversion takes ten clocks, phases ph0 to ph9 of 100 ns each. The input is tracked on
 every bottom plate in ph0 and ph1, and sampled at the falling clock edge inside ph1 (150 ns
-after the conversion starts), when the top plate opens. Bits 7 to 0 are tried at the rising
+after the conversion starts), when the top plate and the replica plate leave vcm. Their
+switches are driven by weak gate drivers and are off about 10 to 13 ns after that edge, so
+that their channel charge leaves by vcm's decoupling and both plates keep the same share of
+it; the bottom plates stay on the input until 200 ns. Bits 7 to 0 are tried at the rising
 edges of ph2 to ph9. The DAC settles for 50 ns and the comparator is strobed in the second
 half of each of those clocks (cmpclk, eight strobes a conversion). The code is registered at
 the rising edge that starts the next ph0, and done is high for that clock.
@@ -43,7 +47,7 @@ the rising edge that starts the next ph0, and done is high for that clock.
 | time from the start of a conversion | event |
 |---|---|
 | 0 to 150 ns | track |
-| 150 ns | sampling instant |
+| 150 ns | sampling instant: top and rep switches start to open, off by about 163 ns |
 | 200 to 950 ns | bits 7 to 0, one a clock; strobe at 250 ns, 350 ns, ... 950 ns |
 | 1000 ns | code valid, done high for 100 ns (the next conversion's ph0) |
 
@@ -103,30 +107,30 @@ Timing requirements for the tester:
 
 ## Results
 
-Every figure in this table is from the CI run of commit 23773c3 (`.ci/run` on a clean
-clone; `signoff run signoff/nintri.toml`, whose table is build/signoff/nintri/spec/table.md).
-The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 110 C) and
-ff_hot (1.89 V, 110 C), the slow corners with high and the fast corner with low resistors
-and capacitors. The comparator is simulated from its extracted layout (capacitance) in
-every run that holds it; the other blocks from their schematics with estimated wire loads.
-Model figures come from the real-number model, whose parameters come from block runs at the
-same corner and mismatch sample. The margin is the distance from the worst figure to the
-nearest limit.
+Every figure in this table is from the CI run of commit 2fd4c7d (`.ci/run` on a clean
+clone; `signoff run signoff/nintri.toml` and `signoff run signoff/comparator.toml`, whose
+tables are build/signoff/NAME/spec/table.md). The corners are tt (1.8 V, 27 C), ss_cold
+(1.71 V, -40 C), ss_hot (1.71 V, 110 C) and ff_hot (1.89 V, 110 C), the slow corners with
+high and the fast corner with low resistors and capacitors. The comparator is simulated from
+its extracted layout (capacitance) in every run that holds it; the other blocks from their
+schematics with estimated wire loads. Model figures come from the real-number model, whose
+parameters come from block runs at the same corner and mismatch sample. The margin is the
+distance from the worst figure to the nearest limit.
 
 | row | limit | worst figure (where) | margin | source |
 |---|---|---|---|---|
-| cmp_offset_sigma | at most 4 mV | 1.83 mV (ff_hot, sigma of 30 samples) | 2.17 mV | extracted |
+| cmp_offset_sigma | at most 4 mV | 1.57 mV (ss_cold, 0.9 V in, sigma of 30 samples) | 2.43 mV | extracted |
 | dc_error_tt, dc_error | at most 2 LSB | 0 LSB (every corner) | 2 LSB | schematic, comparator extracted |
-| step_min_tt, step_max_tt | 5 to 7 codes | 6 (tt) | 1 code | schematic, comparator extracted |
-| step_min | at least 5 codes | 5 (ss_cold, ss_hot) | 0 | schematic, comparator extracted |
+| step_min_tt, step_max_tt | 5 to 7 codes | 5 to 6 (tt) | 0 | schematic, comparator extracted |
+| step_min | at least 5 codes | 5 (tt, ss_cold, ss_hot) | 0 | schematic, comparator extracted |
 | step_max | at most 7 codes | 6 (every corner) | 1 code | schematic, comparator extracted |
-| idd_conv | at most 200 uA | 32.4 uA (tt), analog part | 167.6 uA | schematic, comparator extracted |
-| ota_pm | at least 60 deg | 68.5 deg (ff_hot) | 8.5 deg | schematic |
+| idd_conv | at most 200 uA | 23.2 uA (tt), analog part | 176.8 uA | schematic, comparator extracted |
+| ota_pm | at least 60 deg | 72.2 deg (ff_hot) | 12.2 deg | schematic |
 | bias_startup | at most 20 us | 3.6 us (ss_cold, 100 us ramp) | 16.4 us | schematic |
 | selftest_pass | at least 1 | 1 in 40 of 40 samples (10 a corner) | met in every sample | model |
-| model_agreement | at most 0.5 code | 0 (every corner) | 0.5 code | model beside schematic |
-| dnl (stretch) | at most 0.3 LSB | 0.095 LSB (ff_hot, sample 2) | 0.205 LSB | model, 40 samples |
-| enob (stretch) | at least 7.6 bit | 7.96 bit (ff_hot, sample 9) | 0.36 bit | model, 40 samples |
+| model_agreement | at most 0.5 code | 0.091 (tt) | 0.41 code | model beside schematic |
+| dnl (stretch) | at most 0.3 LSB | 0.096 LSB (ss_cold, sample 3) | 0.204 LSB | model, 40 samples |
+| enob (stretch) | at least 7.6 bit | 7.96 bit (ff_hot, sample 6) | 0.36 bit | model, 40 samples |
 | logic_bench | 0 failed checks | 0 | | RTL around the model, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | RTL, Icarus |
 | flow_violations | 0 | 0 | | routed controller |
@@ -137,21 +141,46 @@ The project holds its own rows beside these:
 
 | row | limit | worst figure (where) | margin | source |
 |---|---|---|---|---|
-| ota_gain_range | at least 40 dB | 45.3 dB (ff_hot, output at 0.08 V) | 5.3 dB | schematic |
-| bias_current_cmp | 2.5 to 10 uA | 3.58 (ss_cold) to 7.21 uA (ff_hot) | 1.08 uA | schematic |
-| bias_current_ota | 2.5 to 10 uA | 3.56 (ss_cold) to 7.16 uA (ff_hot) | 1.06 uA | schematic |
+| cmp_offset_sigma_cm | at most 4 mV | 1.56 mV (ff_hot, 0.3 V in) | 2.44 mV | extracted, 30 samples, 0.3 and 0.6 V in |
+| dc_steps_exact | 0 wrong codes | 0 (every corner) | | schematic, comparator extracted |
+| sampler_toprep | at most 0.1 LSB | 0.062 LSB (ff_hot) | 0.038 LSB | schematic |
+| model_code_agreement | at most 1 code | 1 (tt, ss_cold, ss_hot) | 0 | model beside schematic |
+| model_start_agreement | -0.25 to 0.25 code | -0.046 (tt) to +0.023 (ss_hot) | 0.20 code | model beside schematic |
+| ota_gain_range | at least 40 dB | 42.7 dB (ff_hot, output at 0.08 V) | 2.7 dB | schematic |
+| bias_current_cmp | 2.5 to 10 uA | 3.58 (ss_cold) to 7.21 uA (ff_hot), ramps of 1, 100 and 1000 us | 1.08 uA | schematic |
+| bias_current_ota | 2.5 to 10 uA | 3.56 (ss_cold) to 7.16 uA (ff_hot), ramps of 1, 100 and 1000 us | 1.06 uA | schematic |
 | gen_step_min | at least 5.5 codes | 5.83 (ss_hot, sample 2) | 0.33 code | schematic, 5 samples a corner |
 | gen_step_max | at most 6.5 codes | 6.02 (ff_hot, sample 2) | 0.48 code | schematic, 5 samples a corner |
 | gen_walk | -0.02 to 0.08 code a step | +0.006 to +0.067 (ff_hot) | 0.013 code | schematic, 5 samples a corner |
 | astep_min | at least 5.5 codes | 5.92 (ss_hot) | 0.42 code | schematic, comparator extracted |
 | astep_max | at most 6.5 codes | 5.99 (ff_hot) | 0.51 code | schematic, comparator extracted |
-| start_level | 20 to 22 codes | 21.09 (ss_hot) to 21.58 (ff_hot, pin at 1.2 V) | 0.42 code | schematic |
+| start_level | 20 to 22 codes | 21.08 (ss_hot) to 21.57 (ff_hot, pin at 1.2 V) | 0.43 code | schematic |
 | gen_tap_settle | at most 4 us | 3.69 us (ss_hot, pin at 1.2 V) | 0.31 us | schematic |
 
-The code step of 5 at ss_cold and ss_hot is one conversion of c0 to c11 in which the
-analog step (5.92 to 5.94 codes) straddles a code boundary. The model gives the same codes
-over c0 to c11 at every corner (model_err 0; the mean step over c0 to c11 is 6.000 at tt
-and ff_hot and 5.909 at ss_cold and ss_hot on both).
+The dc-steps row converts eight levels at the bottom, eight at the top and eight at the
+bottom again, then a quarter LSB either side of the 128, 64 and 192 transitions, and every
+code must be exactly floor(256 vin / vref). The first level after each full-scale step sits
+a quarter LSB from a transition on the side to which vcm's slew pushes it. Over that run vcm
+moves from 0.40 to 0.80 V at every corner, which is the input common mode the comparator
+sees; its offset rows hold 0.3, 0.6 and 0.9 V with the bias block's own current. With
+nominal devices the systematic error must therefore stay under a quarter LSB, which holds at
+the four corners and at the six crossings of doc/corners.md.
+
+The code step of 5 at tt, ss_cold and ss_hot is one conversion of c0 to c11 in which the
+analog step (5.92 to 5.97 codes) straddles a code boundary. The model's and the transistors'
+codes over c0 to c11 are identical at ff_hot and differ by one code in one to three
+conversions at the other corners:
+
+| corner | transistors, c0 to c11 | model, c0 to c11 |
+|---|---|---|
+| tt | 21 27 33 39 45 51 57 63 69 75 81 86 | 21 27 33 39 45 51 57 63 69 75 81 87 |
+| ss_cold | 21 27 33 39 45 51 56 62 68 74 80 86 | 21 27 33 39 45 51 57 63 69 74 80 86 |
+| ss_hot | 21 27 32 38 44 50 56 62 68 74 80 86 | 21 26 32 38 44 50 56 62 68 74 80 86 |
+| ff_hot | 21 27 33 39 45 51 57 63 69 75 81 87 | the same |
+
+The analog steps sit 0.03 to 0.08 code below 6, so a level difference of a few hundredths of
+a code between model and transistors moves a code boundary; the start levels agree within
+0.05 code (model_start_agreement), and the mean steps within 0.091 code.
 
 ### The model's block runs
 
@@ -160,24 +189,25 @@ in Icarus. Over the 40 samples of the CI run:
 
 | parameter | block run | range over 40 samples |
 |---|---|---|
-| comparator offset | benches/offset.sp, trip search, extracted layout | -4.29 to +1.44 mV |
-| comparator noise | benches/blocks/cmp_noise.sp, .noise of the preamplifier referred to its input (an estimate; the StrongARM's noise is not in it) | 0.084 to 0.153 mV rms |
-| bit weights and top-plate parasitic | benches/model/dac_weights.sp, ac runs of the DAC | worst DNL 0.048 to 0.095 LSB |
-| integrator up and down steps | benches/model/gen_turn.sp, three steps up and three down on the real references, with a MIM capacitor for the DAC's bottom plates | up 5.93 to 6.03, down 5.85 to 5.95 codes |
+| comparator offset | benches/offset.sp, trip search, extracted layout | -2.38 to +1.76 mV |
+| comparator noise | benches/blocks/cmp_noise.sp, .noise of the preamplifier referred to its input (an estimate; the StrongARM's noise and the kT/C of top and rep are not in it) | 0.100 to 0.139 mV rms |
+| bit weights and top-plate parasitic | benches/model/dac_weights.sp, ac runs of the DAC | worst DNL 0.048 to 0.096 LSB |
+| integrator up and down steps | benches/model/gen_turn.sp, three steps up and three down on the real references, with a MIM capacitor for the DAC's bottom plates | up 5.92 to 6.02, down 5.85 to 5.95 codes |
 | walk | the same run, with vcmw's pumping taken out | +0.007 to +0.068 code a step |
-| OTA offset | the same run | -4.55 to +5.09 mV |
+| OTA offset | the same run | -4.45 to +5.14 mV |
+| start level | benches/model/gen_start.sp, the preamble on the real DAC | 20.88 to 21.83 codes |
 
-Over the third period (n = 145 to 216) the model's codes stay within 23 to 249 (the bench
-fails outside 17 to 254), and its mean step is 5.90 to 5.97 codes. A model run costs 16 to
-20 CPU-seconds.
+Over the third period (n = 145 to 216) the model's codes stay within 22 to 247 (the bench
+fails outside 17 to 254), and its mean step is 5.89 to 5.97 codes. A model run cost 20 to
+30 CPU-seconds in the CI run, with eight runs side by side.
 
 ## Supply current
 
 | part | current at tt, 1.8 V, 27 C | source |
 |---|---|---|
-| analog, conversion mode, generator powered down | 32.4 uA | dc bench, transient on transistors |
+| analog, conversion mode, generator powered down | 23.2 uA | dc bench, transient on transistors |
 | controller at 10 MHz, conversion mode | 37.9 uA (estimate) | flow bench, OpenROAD report_power on the routed controller, typical library |
-| total | about 70 uA, against 200 uA | sum |
+| total | about 61 uA, against 200 uA | sum |
 
 The controller's figure is an estimate. It takes the typical library, rst_n high, test low
 and cmp toggling every other clock, and lets OpenSTA propagate activity from those inputs;
@@ -188,7 +218,8 @@ it is not from a simulation dump. The registers take 37.8 of its 68.2 uW and the
 
 The logic bench (benches/logic/) runs the real controller around the model, with converter
 faults forced into it, and reports the verdict each gets. The table is its output in the
-CI run of commit 23773c3. Stuck bits are bits of the code register as the verdict logic
+CI run of commit 2fd4c7d (the same as in earlier runs: the bench reads the model's parameter
+files in tests/cases, not the circuit). Stuck bits are bits of the code register as the verdict logic
 sees it.
 
 | fault | verdict |
@@ -217,7 +248,7 @@ them: it checks the converter's step, not its accuracy, which the dc rows hold.
 ![DNL and INL](model_linearity.png)
 
 DNL and INL of the model, from the code density of a slow ramp (16384 conversions over
--2 to 258 LSB), at tt, sample 1 of the CI run of commit 23773c3.
+-2 to 258 LSB), at tt, sample 1 of the CI run of commit 2fd4c7d.
 
 ![self-test codes](model_selftest.png)
 
@@ -237,13 +268,14 @@ The integrator OTA's loop gain in unity-gain reset, the lower of its two states,
 ![comparator offset](offset_histogram.png)
 
 The comparator's input-referred offset over 300 fixed-seed mismatch samples at tt, on the
-extracted layout: `make offset-300` on commit 37bd407 (the comparator has not changed since).
+extracted layout, with the bias block's own current: `make offset-300` on commit 2fd4c7d, 0.9 V in: sigma 1.60 mV,
+range -4.80 to +4.02 mV.
 
 ## Layout
 
 ![comparator layout](comparator_layout.png)
 
-The comparator (layout/comparator.py, 5245 um2) passes KLayout's and Magic's DRC and an LVS
+The comparator (layout/comparator.py, 6382 um2) passes KLayout's and Magic's DRC and an LVS
 match in `signoff run signoff/comparator.toml`. The input pair is one diffusion of 16
 fingers in common centroid (A B B A) with dummies at the ends, the res_high_po loads are
 interleaved straight segments, and the StrongARM and SR latch are mirrored inside a guard
@@ -253,7 +285,7 @@ ring. The other analog blocks are not drawn yet.
 
 The controller after the stock OpenROAD flow on sky130hd (flow/): 4893 um2 of cells at 42 %
 utilisation, 88 registers, routed with no violation, from the flow bench of the CI run of
-commit 23773c3. The strobe's clock gate is the kit's sky130_fd_sc_hd__dlclkp on the inverted
+commit 2fd4c7d. The strobe's clock gate is the kit's sky130_fd_sc_hd__dlclkp on the inverted
 clock, cmpclk is a generated clock on its output, and the flow times the ss_n40C_1v60 and
 ff_n40C_1v95 libraries with a 5 % derate.
 

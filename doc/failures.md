@@ -193,11 +193,13 @@ and rep 0.8 mV, so 0.6 mV (0.13 LSB) was held between them before any bit was tr
 channel charge of a fast-opening switch splits by the impedances on its two sides. Behind
 top the bottom plates sit on vs, whose source is the mux and the 1 kohm pin, and behind rep
 they sat on vss, so the split differed and moved with vcm and the input level. A 256-unit
-replica with six units of switch, or the bus taken out, each left 0.6 mV. Slow turn-off
-edges, with the gates pulled by weak devices, let the channels empty into vcm's decoupling
-first, and the held difference fell to -0.05 mV (sym replica, no bus) and -0.09 to -0.20 mV
-(the old replica). The sampler now has a replica of 256 Cu with six units of switch, both
-straight on vcm, and weak gate drivers, and the float-window and bus delay chains are gone.
+replica with six units of switch, or the bus taken out, each still left 0.5 to 0.9 mV.
+Slow turn-off edges, with the gates pulled by weak devices, let the channels empty into vcm's
+decoupling first, and the held difference fell to -0.05 mV (matched replica, no bus) and
+-0.09 to -0.20 mV (the old replica on its bus). The sampler now has a replica of 256 Cu with
+six units of switch, both straight on vcm, and weak gate drivers, and the float-window and
+bus delay chains are gone. It holds -0.11 mV at ff_hot and -0.32 mV at ss_cold with 191.75
+LSB in (whole-circuit decks outside CI).
 
 ## DAC trial too slow at ss_cold for the preamp
 
@@ -207,5 +209,5 @@ plate fell to vss in 2 ns through its NMOS while bit 6's plate rose to vref over
 through a PMOS with 1.2 V of gate drive, so top first swung 354 mV below rep and crossed
 back only 6 ns before the strobe, and the preamp's outputs were still 25 mV on the old side.
 The vref PMOS of bits 7 to 4 are now nine times the width of their gnd NMOS (w 18, 9, 4.5
-and 2.5); the plate reaches vref in about 15 ns, the preamp has settled by the strobe, and
-the level converts to 63.
+and 2.5). The plate is now within 10 mV of vref 16 ns after the edge, the preamp has
+settled by the strobe, and the level converts to 63.
