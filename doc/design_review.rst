@@ -372,8 +372,8 @@ says otherwise.
        and crossed back 6 ns before the strobe, too late for the preamp.
      - breaks dc_steps_exact
      - Slow turn-off edges and the matched replica (H1) leave -0.1 to -0.3 mV; the vref
-       PMOS of bits 7 to 4 are nine times their gnd NMOS, so the plate is within 10 mV of
-       vref 16 ns after the edge at ss_cold.
+       PMOS of bits 7 to 5 are nine times their gnd NMOS and bit 4's six times, so the plate
+       is within 10 mV of vref 16 ns after the edge at ss_cold.
      - own row dc_steps_exact at every corner; the dc-steps deck at the six crossings of
        benches/crossings.toml, 0 wrong codes at each (`signoff sim benches/crossings.toml
        dc_steps`, run outside CI on this circuit)

@@ -208,6 +208,6 @@ top plate was 0.9 mV above rep, the right side, but the comparator kept the bit.
 plate fell to vss in 2 ns through its NMOS while bit 6's plate rose to vref over 45 ns
 through a PMOS with 1.2 V of gate drive, so top first swung 354 mV below rep and crossed
 back only 6 ns before the strobe, and the preamp's outputs were still 25 mV on the old side.
-The vref PMOS of bits 7 to 4 are now nine times the width of their gnd NMOS (w 18, 9, 4.5
-and 2.5). The plate is now within 10 mV of vref 16 ns after the edge, the preamp has
+The vref PMOS of bits 7 to 5 are now nine times the width of their gnd NMOS (w 18, 9 and
+4.5) and bit 4's six times (w 2.5, its NMOS being the minimum 0.42). The plate is now within 10 mV of vref 16 ns after the edge, the preamp has
 settled by the strobe, and the level converts to 63.
