@@ -3,7 +3,7 @@ BUILD := build
 RTL := $(wildcard rtl/*.sv)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl gds test sim-dc sim-tri sim-model flow plots offset-300 tri-mc crossings clean
+.PHONY: all deps rtl gds pngs test sim-dc sim-tri sim-model flow plots offset-300 tri-mc crossings clean
 
 all: rtl gds
 
@@ -12,16 +12,20 @@ deps:
 
 rtl: $(BUILD)/nintri_cosim.vvp
 
-gds: $(BUILD)/gds/comparator.gds
+# the drawn cells: each script in layout/ writes its cell's GDS, and with --png its picture
+DRAWN := comparator cdac_array cdac_sw scint sampler
+gds: $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/comparator.gds: layout/comparator.py
+$(BUILD)/gds/%.gds: layout/%.py
 	mkdir -p $(BUILD)/gds
-	$(PYTHON) layout/comparator.py $@
+	$(PYTHON) layout/$*.py $@
 
-# the layout's picture in doc/, committed
-doc/comparator_layout.png: layout/comparator.py
+# the layouts' pictures in doc/, committed
+pngs: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: layout/%.py
 	mkdir -p $(BUILD)/gds
-	$(PYTHON) layout/comparator.py $(BUILD)/gds/comparator.gds --png $@
+	$(PYTHON) layout/$*.py $(BUILD)/gds/$*.gds --png $@
 
 $(BUILD)/nintri_cosim.vvp: benches/nintri_cosim.sv $(RTL)
 	mkdir -p $(BUILD)

@@ -1,6 +1,7 @@
 NINTRI whole circuit: eight DC inputs in conversion mode
 
 .include analog/nintri_analog.sp
+.include analog/cdac.sp
 .include benches/pins.inc
 
 * test low

@@ -1,6 +1,7 @@
 NINTRI whole circuit: full-scale input steps both ways, levels a quarter LSB from transitions
 
 .include analog/nintri_analog.sp
+.include analog/cdac.sp
 .include benches/pins.inc
 
 * test low

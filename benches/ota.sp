@@ -1,4 +1,5 @@
 ota loop gain in the integrator, integrating and reset
+.include analog/cdac.sp
 Vdd vdd 0 {vdd}
 * references through a ladder-like impedance
 Vr vr0 0 {vref}

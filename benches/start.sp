@@ -1,4 +1,5 @@
 generator start: one conversion of the pin, the self-test preamble and c0
+.include analog/cdac.sp
 * references, bias, ota, integrator, sampler and dac; controls as the controller drives them,
 * 200 ps edges. vdd and vref ramp in 1 us; conversions start at 5.3 us, as after a reset
 * released at 5.02 us: the pin's conversion (test low), c-2 (gen_en and tsel rise, irst high),

@@ -1,6 +1,7 @@
 NINTRI whole circuit: self-test triangle from reset
 
 .include analog/nintri_analog.sp
+.include analog/cdac.sp
 .include benches/pins.inc
 
 * test high from the start

@@ -1,4 +1,5 @@
 sampler and capacitor dac through sampling and the msb trial
+.include analog/cdac.sp
 
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}

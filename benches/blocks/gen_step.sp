@@ -1,4 +1,5 @@
 integrator steps: bias, ota, scint with the real references and sampling load
+.include analog/cdac.sp
 Vdd vdd 0 {vdd}
 * reference pin: 50 ohm, 100 pF
 Vr vr0 0 {vref}

@@ -1,4 +1,5 @@
 sampler hold: top - rep after the switches open, full-scale input steps both ways
+.include analog/cdac.sp
 * sampler, dac, comparator on the bias block's current and the vcm tap with its decoupling;
 * controls as the controller drives them, 200 ps edges; the bottom plates take each
 * conversion's final code from its ph2. Input at code 2 for one conversion, code 253 for

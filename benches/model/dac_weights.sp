@@ -1,4 +1,5 @@
 dac bit weights: ac charge into the held top plate, one plate group driven at a time
+.include analog/cdac.sp
 Vdd vdd 0 {vdd}
 * every plate on vref, vs or vss by its switches; ac on vref and vs reaches only the
 * plates that sit on them

@@ -1,4 +1,5 @@
 generator start: the self-test preamble from reset to c0's sample, on the real dac
+.include analog/cdac.sp
 Vdd vdd 0 {vdd}
 * reference pin: 50 ohm, 100 pF
 Vr vr0 0 {vref}
