@@ -13,7 +13,7 @@ deps:
 rtl: $(BUILD)/nintri_cosim.vvp
 
 # the drawn cells: each script in layout/ writes its cell's GDS, and with --png its picture
-DRAWN := comparator cdac_array cdac_sw scint sampler
+DRAWN := comparator cdac_array sampler
 gds: $(DRAWN:%=$(BUILD)/gds/%.gds)
 
 $(BUILD)/gds/%.gds: layout/%.py
@@ -31,9 +31,16 @@ $(BUILD)/nintri_cosim.vvp: benches/nintri_cosim.sv $(RTL)
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $^
 
+# the configurations run side by side, each into its own log, printed whole in turn; any
+# that does not end in its verdict's exit 0 fails the target
 test: deps rtl gds
 	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p $(BUILD)/ci
+	pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > $(BUILD)/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/ci/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # eight dc levels at tt, each code beside its ideal value
 sim-dc: rtl gds

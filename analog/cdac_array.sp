@@ -1,4 +1,7 @@
-* dac capacitor array and its replica
+* dac capacitor array and its replica, drawn in layout/cdac_array.py: mim units of 2 x 2 um,
+* 9.25 fF each (2.4 pF in all); 16 x 16 units with each bit in common centroid, each array in
+* a ring of dummy units whose plates are both on vss (lvs drops them as shorted), the replica
+* drawn as the dac's mirror image so that rep carries top's wiring load
 .subckt cdac_array top rep bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd vss
 * capacitor array, top plate (c0) on top, bottom plate (c1) on the switched side
 * bit 7
@@ -264,7 +267,7 @@ XC1_0 top bot1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XC1_1 top bot1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * bit 0
 XC0_0 top bot0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* dummy
+* terminating unit
 XCd top botd sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * replica for the comparator's other input, 256 Cu to vss: the same load as top
 XCr_0 rep vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -523,17 +526,4 @@ XCr_252 rep vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCr_253 rep vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCr_254 rep vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCr_255 rep vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-
-* wire load
-Cw_top top vss 40f
-Cw_rep rep vss 40f
-Cw_bot7 bot7 vss 38f
-Cw_bot6 bot6 vss 19f
-Cw_bot5 bot5 vss 10f
-Cw_bot4 bot4 vss 5f
-Cw_bot3 bot3 vss 2f
-Cw_bot2 bot2 vss 1f
-Cw_bot1 bot1 vss 1f
-Cw_bot0 bot0 vss 1f
-Cw_botd botd vss 1f
 .ends cdac_array

@@ -19,6 +19,7 @@ XMs3p smps smpsb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMs3n smps smpsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input mux, 2.4 pF of bottom plates behind it; pmos wide for the body effect near 0.9 V, 1.1 kohm worst at ss_cold
+* (drawn as four pmos fingers of w 4 and two nmos fingers of w 3 each, vs on the shared strips)
 XMvn vin tselb vs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMvp vin tseli vs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMtn vtri tseli vs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -52,9 +53,4 @@ XMrn5 rep smps vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.
 XMrp5 rep smpsb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrn6 rep smps vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrp6 rep smpsb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire load
-Cw_vs vs vss 20f
-Cw_smps smps vss 5f
-Cw_smpsb smpsb vss 5f
 .ends sampler

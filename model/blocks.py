@@ -1,4 +1,4 @@
-"""Figures of the block benches: comparator trip point, OTA loop gain, bias start-up."""
+"""Figures of the block benches: comparator trip point, OTA loop gain, bias start-up, DAC weights."""
 
 import argparse
 import cmath
@@ -185,9 +185,68 @@ def startup(rows):
     return worst, rows[-1][1] * 1e6, rows[-1][2] * 1e6
 
 
+# dac
+
+DAC_CAPS = [f"c{bit}" for bit in range(8)] + ["call", "ctop", "crep"]
+
+
+def dac_figures(caps):
+    """From benches/model/dac_weights.sp's capacitances (F): the weights w_k = c_k / (call / 256),
+    the largest |w_k - 2^k| (LSB) and its bit, top's parasitic ctop - call as a share of all
+    plates (%) and in fF, and rep's whole capacitance beside top's (fF)."""
+    from model import params
+    missing = [name for name in DAC_CAPS if name not in caps]
+    if missing:
+        raise BenchError("no " + ", ".join(missing))
+    if not caps["crep"] > 0:
+        raise BenchError(f"crep {caps['crep']:.4g} F is not a capacitance")
+    try:
+        weights, unit = params.dac_weights(caps)
+    except params.ParamsError as error:
+        raise BenchError(str(error)) from None
+    errors = [weights[f"w{bit}"] - 2 ** bit for bit in range(8)]
+    worst = max(range(8), key=lambda bit: abs(errors[bit]))
+    found = {f"w{bit}": weights[f"w{bit}"] for bit in range(8)}
+    found.update({
+        "wd": weights["wd"],
+        "weight_err_lsb": abs(errors[worst]),
+        "weight_err_bit": worst,
+        "unit_ff": unit * 1e15,
+        "top_par_pct": 100 * (caps["ctop"] - caps["call"]) / caps["call"],
+        "top_par_ff": (caps["ctop"] - caps["call"]) * 1e15,
+        "ctop_ff": caps["ctop"] * 1e15,
+        "crep_ff": caps["crep"] * 1e15,
+        "rep_minus_top_ff": (caps["crep"] - caps["ctop"]) * 1e15,
+    })
+    return found
+
+
+def read_dac_caps(path):
+    """`name = number` lines of the bench's output, each of DAC_CAPS a finite number."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no such file")
+    caps = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split("=")
+            if len(fields) != 2 or fields[0].strip() not in DAC_CAPS:
+                continue
+            try:
+                value = float(fields[1])
+            except ValueError:
+                raise BenchError(f"{path}: {line.strip()!r} is not a number") from None
+            if not math.isfinite(value):
+                raise BenchError(f"{path}: {line.strip()!r} is not a finite number")
+            caps[fields[0].strip()] = value
+    missing = [name for name in DAC_CAPS if name not in caps]
+    if missing:
+        raise BenchError(f"{path}: no " + ", ".join(missing))
+    return caps
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["offset", "ota", "startup"])
+    parser.add_argument("bench", choices=["offset", "ota", "startup", "dac"])
     parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     folder = args.folder or os.environ.get("SIGNOFF_DIR", ".")
@@ -210,6 +269,10 @@ def main(argv=None):
             print(f"ugf_mhz = {min(unity for unity, _, _ in margins) / 1e6:.4f}")
             print(f"gain_db = {min(gain for _, _, gain in margins):.3f}")
             print(f"gain_min_db = {lowest:.3f}")
+        elif args.bench == "dac":
+            found = dac_figures(read_dac_caps(os.path.join(folder, "run.log")))
+            for name, value in found.items():
+                print(f"{name} = {value:.6g}")
         else:
             settle, icmp, iota = startup(read_table(os.path.join(folder, "startup_wave.txt"), 4))
             print(f"settle_us = {settle:.4f}")

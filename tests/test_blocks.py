@@ -399,3 +399,107 @@ def test_startup_supply_never_up(tmp_path):
 
 def test_startup_missing(tmp_path):
     assert blocks.main(["startup", str(tmp_path)]) == 1
+
+
+# dac weights
+
+UNIT_F = 9.5e-15
+
+
+def dac_caps(units=None, top=20.0, rep=None):
+    """Bench capacitances for bits of `units` unit capacitors each (binary by default), one
+    terminating unit, `top` units of top-plate parasitic and rep `rep` units beside top's."""
+    units = units or [2 ** bit for bit in range(8)]
+    found = {f"c{bit}": count * UNIT_F for bit, count in enumerate(units)}
+    found["call"] = (sum(units) + 1) * UNIT_F
+    found["ctop"] = found["call"] + top * UNIT_F
+    found["crep"] = found["ctop"] if rep is None else rep * UNIT_F
+    return found
+
+
+def test_dac_binary_weights_have_no_error():
+    found = blocks.dac_figures(dac_caps())
+    assert found["weight_err_lsb"] == pytest.approx(0, abs=1e-9)
+    assert [found[f"w{bit}"] for bit in range(8)] == pytest.approx([2 ** bit for bit in range(8)])
+    assert found["wd"] == pytest.approx(1)
+    assert found["unit_ff"] == pytest.approx(9.5)
+
+
+def test_dac_weight_error_known_answer():
+    # bit 3 half a unit large: all plates are 256.5 units, w3 = 8.5 * 256 / 256.5
+    units = [2 ** bit for bit in range(8)]
+    units[3] = 8.5
+    found = blocks.dac_figures(dac_caps(units))
+    assert found["w3"] == pytest.approx(8.5 * 256 / 256.5)
+    assert found["weight_err_lsb"] == pytest.approx(8.5 * 256 / 256.5 - 8)
+    assert found["weight_err_bit"] == 3
+    # a low bit counts in LSB both ways: one unit small reads 0.5 LSB short, as a magnitude
+    units = [2 ** bit for bit in range(8)]
+    units[1] = 1.5
+    found = blocks.dac_figures(dac_caps(units))
+    assert found["w1"] == pytest.approx(1.5 * 256 / 255.5)
+    assert found["weight_err_lsb"] == pytest.approx(2 - 1.5 * 256 / 255.5)
+
+
+@pytest.mark.parametrize("order", [(2, 5), (5, 2)])
+def test_dac_worst_bit_in_either_order(order):
+    units = [2 ** bit for bit in range(8)]
+    units[order[0]] += 0.1
+    units[order[1]] -= 0.3
+    found = blocks.dac_figures(dac_caps(units))
+    assert found["weight_err_bit"] == order[1]
+    scale = 256 / (256 - 0.2)
+    assert found["weight_err_lsb"] == pytest.approx(2 ** order[1] - (2 ** order[1] - 0.3) * scale)
+
+
+def test_dac_top_parasitic_and_replica():
+    # all plates are 256 units
+    found = blocks.dac_figures(dac_caps(top=25.6, rep=256 + 24.6))
+    assert found["top_par_pct"] == pytest.approx(10.0)
+    assert found["top_par_ff"] == pytest.approx(25.6 * 9.5)
+    assert found["ctop_ff"] == pytest.approx((256 + 25.6) * 9.5)
+    assert found["crep_ff"] == pytest.approx((256 + 24.6) * 9.5)
+    assert found["rep_minus_top_ff"] == pytest.approx(-9.5)
+
+
+@pytest.mark.parametrize("change", [{"c3": 0.0}, {"call": 1e-15}, {"ctop": 1e-15}, {"crep": 0.0}, {"crep": -1e-12}])
+def test_dac_out_of_order_fails(change):
+    found = dac_caps()
+    found.update(change)
+    with pytest.raises(blocks.BenchError):
+        blocks.dac_figures(found)
+
+
+def write_dac_log(folder, found, extra=""):
+    lines = ["Circuit: dac bit weights", "Doing analysis at TEMP = 27.000000"]
+    lines += [f"{name} = {value:.6E}" for name, value in found.items()]
+    (folder / "run.log").write_text("\n".join(lines) + "\n" + extra)
+
+
+def test_dac_files(tmp_path, capsys):
+    units = [2 ** bit for bit in range(8)]
+    units[7] = 127
+    write_dac_log(tmp_path, dac_caps(units))
+    assert blocks.main(["dac", str(tmp_path)]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # call is 255 units: w7 = 127 * 256 / 255, half an LSB short
+    assert float(out["weight_err_lsb"]) == pytest.approx(128 - 127 * 256 / 255, rel=1e-4)
+    assert out["weight_err_bit"] == "7"
+
+
+@pytest.mark.parametrize("drop", ["c0", "c7", "call", "ctop", "crep"])
+def test_dac_missing_figure(tmp_path, drop):
+    found = dac_caps()
+    del found[drop]
+    write_dac_log(tmp_path, found)
+    assert blocks.main(["dac", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("garbled", ["c4 = 1.2e-13x\n", "call = nan\n"])
+def test_dac_garbled_figure(tmp_path, garbled):
+    write_dac_log(tmp_path, dac_caps(), garbled)
+    assert blocks.main(["dac", str(tmp_path)]) == 1
+
+
+def test_dac_missing_log(tmp_path):
+    assert blocks.main(["dac", str(tmp_path)]) == 1

@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 Vref vref 0 {vref} ac 1
 Vs vs 0 0.6 ac 1
 Vtop top 0 0.6 ac 0
-Vrep rep 0 0.6
+Vrep rep 0 0.6 ac 0
 Vsmp smp 0 0
 Vb7 b7 0 0
 Vb6 b6 0 0
@@ -52,5 +52,12 @@ alter vtop ac = 1
 ac lin 1 100k 100k
 let c = abs(imag(i(vtop)))/w
 echo "ctop = $&c"
+destroy all
+* the replica's whole capacitance, top and every plate held, for the comparator's other input
+alter vtop ac = 0
+alter vrep ac = 1
+ac lin 1 100k 100k
+let c = abs(imag(i(vrep)))/w
+echo "crep = $&c"
 .endc
 .end

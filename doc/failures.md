@@ -211,3 +211,25 @@ back only 6 ns before the strobe, and the preamp's outputs were still 25 mV on t
 The vref PMOS of bits 7 to 5 are now nine times the width of their gnd NMOS (w 18, 9 and
 4.5) and bit 4's six times (w 2.5, its NMOS being the minimum 0.42). The plate is now within 10 mV of vref 16 ns after the edge, the preamp has
 settled by the strobe, and the level converts to 63.
+
+## Sampler layout: the mux's NMOS columns left open (LVS)
+
+The first drawn sampler gave 6 lvt NMOS in the layout against 4 in the schematic: vin, vtri
+and vs each lacked their NMOS source/drain connections. The mux's shared metal1 columns
+started 0.05 um below the top of the NMOS row, but the strips' own metal1 ends 0.095 um below
+it, so the columns never touched them. Each column now starts from the middle of the NMOS
+row, and LVS matches 40 devices and 10 ports (`signoff run signoff/sampler.toml`).
+
+## Cell benches without the reference's level
+
+The sampler's and the DAC array's configurations first copied the comparator's corners, and
+every run stopped with "Undefined parameter [vref]": the comparator's benches need no
+reference, the sampler-hold and DAC-weights decks do. Their corners now carry
+`params = {vref = 1.2}`, as the locked limits file gives it.
+
+## DAC array: vss straps under the dummies' plates
+
+The first array ran the met2 vss strips that join the dummy rows straight under the dummies'
+capm. DRC allowed it, but the array's layout test (no met1 or met2 under any capm, so that no
+line couples into a plate from below) failed. The strips now run outside the dummy rows, with
+the dummies' pads extended to reach them.
