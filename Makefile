@@ -13,7 +13,7 @@ deps:
 rtl: $(BUILD)/nintri_cosim.vvp
 
 # the drawn cells: each script in layout/ writes its cell's GDS, and with --png its picture
-DRAWN := comparator cdac_array sampler
+DRAWN := comparator cdac_sw cdac_array sampler scint
 gds: $(DRAWN:%=$(BUILD)/gds/%.gds)
 
 $(BUILD)/gds/%.gds: layout/%.py

@@ -329,9 +329,4 @@ XCi252 vg co sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCi253 vg co sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCi254 vg co sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCi255 vg co sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* wire load
-Cw_vg vg vss 10f
-Cw_cr cr vss 5f
-Cw_cl cl vss 5f
-Cw_co co vss 30f
 .ends scint

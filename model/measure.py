@@ -1,9 +1,11 @@
-"""Codes, DC error, code and analog steps, generator start and steps, the held top - rep (ngspice wrdata files)."""
+"""Codes, DC error, code and analog steps, generator start and steps, the held top - rep (ngspice wrdata files),
+and the integrator's capacitor ratio (its ac figures and extracted netlist)."""
 
 import argparse
 import bisect
 import math
 import os
+import re
 import sys
 
 BITS = ["c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0"]
@@ -16,6 +18,10 @@ HOLD_READ_S = 5e-9
 HOLD_MIN_S = 20e-9
 HOLD_CONVERSIONS = 3
 STEP_CONVERSIONS = 30
+RATIO_FIGURES = ("a_f", "b_f", "c_f", "d_f", "e_f", "unit_f")
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+STRAYS = (("cl", "vg"), ("cl", "cr"), ("co", "vg"), ("co", "cr"), ("out", "vg"), ("out", "cr"))
 
 
 class WaveError(Exception):
@@ -90,6 +96,21 @@ def edges(wave, name, rising):
             share = before / (before - after)
             found.append(time[index - 1] + share * (time[index] - time[index - 1]))
     return found
+
+
+def edge_start(wave, name, when):
+    """Where the edge of a logic waveform that crosses half the supply at `when` begins: the
+    last sample before `when` at which it still sat within 10 % of the supply of the level it
+    left."""
+    need(wave, name, "vdd")
+    time, values, supply = wave["time"], wave[name], wave["vdd"]
+    for k in range(len(time) - 1, -1, -1):
+        if time[k] >= when:
+            continue
+        rest = 0.0 if values[k] < supply[k] / 2 else supply[k]
+        if abs(values[k] - rest) <= 0.1 * supply[k]:
+            return time[k]
+    raise WaveError(f"{name}: no sample at rest before its edge at {when:.4g} s")
 
 
 def code_at(wave, when):
@@ -186,7 +207,8 @@ def start_level(wave):
         "start_code": value_at(wave, "vtri", c0) / lsb_at(wave, c0),
         "vstart_mv": 1000 * value_at(wave, "vstart", released[0]),
     }
-    quiet = woken[0]
+    # the taps are judged up to where gen_en's edge begins: the edge itself couples into them
+    quiet = edge_start(wave, "gen_en", woken[0])
     time, vref = wave["time"], wave["vref"]
     final = value_at(wave, "vref", quiet)
     rise = next((t for t, v in zip(time, vref) if v >= 0.9 * final), None)
@@ -317,14 +339,121 @@ def step_codes(wave, count=STEP_CONVERSIONS):
     return figures, report
 
 
+def read_figures(path, names=RATIO_FIGURES):
+    """name value lines, each name once; every one of names must be there."""
+    if not os.path.isfile(path):
+        raise WaveError(f"{path}: no such file")
+    found = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 or fields[0] in found:
+                raise WaveError(f"{path}:{number}: expected one new name and a value")
+            try:
+                found[fields[0]] = float(fields[1])
+            except ValueError as error:
+                raise WaveError(f"{path}:{number}: {error}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise WaveError(f"{path} lacks " + ", ".join(missing))
+    return found
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?\w*", word.lower())
+    if not match:
+        raise WaveError(f"{word!r} is not a number")
+    return float(match[1]) * SUFFIX.get(match[2], 1.0)
+
+
+def cell_parts(path, cell="scint"):
+    """MIM units by (top, bottom) net and capacitance by net pair in one subcircuit of a netlist."""
+    if not os.path.isfile(path):
+        raise WaveError(f"{path}: no such file")
+    units, pairs, inside, seen = {}, {}, False, False
+    with open(path) as handle:
+        for line in handle:
+            fields = line.lower().split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            if fields[0] == ".subckt":
+                inside = fields[1] == cell
+                seen = seen or inside
+            elif fields[0] == ".ends":
+                inside = False
+            elif inside and fields[0].startswith("x") and MIM in fields:
+                key = tuple(fields[1:3])
+                units[key] = units.get(key, 0) + 1
+            elif inside and fields[0].startswith("c") and len(fields) >= 4:
+                key = tuple(sorted(fields[1:3]))
+                pairs[key] = pairs.get(key, 0.0) + spice_number(fields[3])
+    if not seen:
+        raise WaveError(f"{path} holds no subcircuit {cell}")
+    return units, pairs
+
+
+def step_ratio(figures, units, pairs):
+    """256 Cs/Ci as the integrator uses them, over one clock: cs is the charge a volt on cl puts
+    into vg in p2 (run a, cl following vref, less run b, cl held, which is vref's own wiring)
+    less what it puts in directly in p1 (run d less run e, cr on vcmw), which cl's swing back
+    takes out again each clock; ci is the charge a volt on out puts into vg (run c). Beside it
+    the same figure from the netlist's units and strays: cl-vg couples straight into vg and
+    cancels over a clock, so only cl-cr counts with cs."""
+    p2 = figures["a_f"] - figures["b_f"]
+    direct = figures["d_f"] - figures["e_f"]
+    cs = p2 - direct
+    ci = figures["c_f"]
+    unit = figures["unit_f"]
+    if min(cs, ci, unit) <= 0 or direct < 0:
+        raise WaveError(f"capacitances must be positive: cs {cs:.4g}, direct {direct:.4g}, ci {ci:.4g},"
+                        f" unit {unit:.4g} F")
+    cs_units = units.get(("cr", "cl"), 0)
+    ci_units = units.get(("vg", "co"), 0)
+    if not cs_units or not ci_units:
+        raise WaveError(f"the netlist has {cs_units} cs units (cr, cl) and {ci_units} ci units (vg, co)")
+    strays = {f"{a}_{b}_ff": 1e15 * pairs.get(tuple(sorted((a, b))), 0.0) for a, b in STRAYS}
+    cs_parts = cs_units * unit * 1e15 + strays["cl_cr_ff"]
+    ci_parts = ci_units * unit * 1e15 + sum(strays[f"{a}_{b}_ff"] for a in ("co", "out") for b in ("vg", "cr"))
+    return {
+        "step_code": 256 * cs / ci,
+        "cs_ff": 1e15 * cs,
+        "cs_p2_ff": 1e15 * p2,
+        "cs_direct_ff": 1e15 * direct,
+        "ci_ff": 1e15 * ci,
+        "vref_ff": 1e15 * figures["b_f"],
+        "unit_ff": 1e15 * unit,
+        "cs_units": cs_units,
+        "ci_units": ci_units,
+        **strays,
+        "step_parts_code": 256 * cs_parts / ci_parts,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["dc", "tri", "start", "gen_step", "sampler_hold", "dc_steps"])
-    parser.add_argument("wave", nargs="?", help="wrdata file (default: BENCH_wave.txt in $SIGNOFF_DIR)")
+    parser.add_argument("bench", choices=["dc", "tri", "start", "gen_step", "sampler_hold", "dc_steps", "scint_ratio"])
+    parser.add_argument("wave", nargs="?", help="wrdata file (default: BENCH_wave.txt in $SIGNOFF_DIR; "
+                        "scint_ratio: scint_ratio.txt)")
+    parser.add_argument("--netlist", help="scint_ratio: the netlist simulated (default: $SIGNOFF_NETLIST)")
     args = parser.parse_args(argv)
-    path = args.wave or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}_wave.txt")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        wave = read_wave(path)
+        if args.bench == "scint_ratio":
+            netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+            if not netlist:
+                raise WaveError("no netlist: give --netlist or set $SIGNOFF_NETLIST")
+            figures = read_figures(args.wave or os.path.join(folder, "scint_ratio.txt"))
+            parts = step_ratio(figures, *cell_parts(netlist))
+            print(f"cs {parts['cs_units']} units, ci {parts['ci_units']} units of {parts['unit_ff']:.4f} fF; "
+                  f"cs {parts['cs_ff']:.3f} fF a clock ({parts['cs_p2_ff']:.3f} in p2 less {parts['cs_direct_ff']:.3f} "
+                  f"straight into vg in p1), ci {parts['ci_ff']:.3f} fF, vref's wiring {parts['vref_ff']:.4f} fF")
+            print("strays (fF): " + ", ".join(f"{a}-{b} {parts[f'{a}_{b}_ff']:.4f}" for a, b in STRAYS))
+            for name, value in parts.items():
+                print(f"{name} = {value:.5f}" if isinstance(value, float) else f"{name} = {value}")
+            return 0
+        wave = read_wave(args.wave or os.path.join(folder, f"{args.bench}_wave.txt"))
         if args.bench == "dc":
             worst, report = dc_error(wave)
             for sampled, vin, ideal, code in report:

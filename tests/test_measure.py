@@ -241,6 +241,36 @@ def test_start_settling_worst_in_either_order(tmp_path, taus):
     assert figures["settle_us"] == pytest.approx(max(expect_vcmi, expect_vcmw), abs=0.01)
 
 
+def test_start_settling_judged_before_gen_en_edge(tmp_path):
+    # a 5 mV kick from gen_en's edge on, ten times the band, leaves the figures as they were
+    plain = start_figures(tmp_path)
+    kicked = start_figures(tmp_path, kick=5e-3)
+    assert kicked["settle_vcmw_us"] == pytest.approx(plain["settle_vcmw_us"], abs=0.01)
+    assert kicked["settle_us"] == pytest.approx(plain["settle_us"], abs=0.01)
+    assert plain["settle_vcmw_us"] == pytest.approx(settle_expected(0.5e-6, 0.6), abs=0.01)
+
+
+def edge_wave(values, step=1e-9):
+    return {"time": [k * step for k in range(len(values))], "g": values, "vdd": [1.8] * len(values)}
+
+
+def test_edge_start_rising_and_falling():
+    wave = edge_wave([0.0, 0.0, 0.1, 0.5, 1.2, 1.8, 1.8])
+    crossing = measure.edges(wave, "g", rising=True)[0]
+    assert measure.edge_start(wave, "g", crossing) == pytest.approx(2e-9)
+    wave = edge_wave([1.8, 1.8, 1.75, 1.2, 0.3, 0.0, 0.0])
+    crossing = measure.edges(wave, "g", rising=False)[0]
+    assert measure.edge_start(wave, "g", crossing) == pytest.approx(2e-9)
+
+
+def test_edge_start_needs_a_sample_at_rest():
+    wave = edge_wave([0.5, 0.6, 1.2, 1.8])
+    with pytest.raises(measure.WaveError):
+        measure.edge_start(wave, "g", measure.edges(wave, "g", rising=True)[0])
+    with pytest.raises(measure.WaveError):
+        measure.edge_start({"time": [0.0], "vdd": [1.8]}, "g", 0.0)
+
+
 def test_start_needs_irst_falling(tmp_path):
     wave = measure.read_wave(write_start_wave(tmp_path / "w.txt"))
     wave["irst"] = [0.0 for _ in wave["irst"]]
@@ -490,3 +520,101 @@ def test_steps_print_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "codes_wrong = 1" in out and "ideal 254, code 255, vcm 0.6000 V  wrong" in out
     assert "vcm_min_v = 0.6000" in out
+
+
+RATIO = {"a_f": 61.9e-15, "b_f": 0.2e-15, "c_f": 2633.6e-15, "d_f": 1.3e-15, "e_f": 0.1e-15, "unit_f": 9.245e-15}
+
+
+def ratio_files(tmp_path, figures=RATIO, cs_units=6, strays=None):
+    lines = [f"{name} {value:.6e}" for name, value in figures.items()]
+    (tmp_path / "scint_ratio.txt").write_text("\n".join(lines) + "\n")
+    cells = [".subckt other vg co", "X1 vg co sky130_fd_pr__cap_mim_m3_1 w=2 l=2", ".ends other",
+             ".subckt scint vref vg out vss"]
+    cells += [f"X{n} cr cl sky130_fd_pr__cap_mim_m3_1 l=2 w=2" for n in range(cs_units)]
+    cells += [f"X{100 + n} vg co sky130_fd_pr__cap_mim_m3_1 l=2 w=2" for n in range(256)]
+    cells += [f"X400 vss vss sky130_fd_pr__cap_mim_m3_1 l=2 w=2", "X401 cl p1e ra vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35"]
+    for n, (a, b, value) in enumerate(strays or [("cl", "vg", "1.2f"), ("cr", "cl", "5e-15"), ("vg", "co", "260f"),
+                                                 ("co", "cr", "6f"), ("out", "vg", "0.4f"), ("cl", "co", "27f")]):
+        cells.append(f"Cw{n} {a} {b} {value}")
+    cells.append(".ends scint")
+    (tmp_path / "cells.spice").write_text("\n".join(cells) + "\n")
+    return tmp_path / "scint_ratio.txt", tmp_path / "cells.spice"
+
+
+def test_ratio_known_answer(tmp_path):
+    figures, netlist = ratio_files(tmp_path)
+    parts = measure.step_ratio(measure.read_figures(figures), *measure.cell_parts(netlist))
+    # 61.7 fF in p2, of which 1.2 fF couples straight into vg and leaves again in p1
+    assert parts["step_code"] == pytest.approx(256 * 60.5 / 2633.6, rel=1e-6)
+    assert parts["cs_ff"] == pytest.approx(60.5) and parts["ci_ff"] == pytest.approx(2633.6)
+    assert parts["cs_p2_ff"] == pytest.approx(61.7) and parts["cs_direct_ff"] == pytest.approx(1.2)
+    assert (parts["cs_units"], parts["ci_units"]) == (6, 256)
+    assert parts["cl_vg_ff"] == pytest.approx(1.2) and parts["cl_cr_ff"] == pytest.approx(5.0)
+    assert parts["co_vg_ff"] == pytest.approx(260) and parts["out_cr_ff"] == 0
+    cs = 6 * 9.245 + 5.0
+    ci = 256 * 9.245 + 260 + 6 + 0.4
+    assert parts["step_parts_code"] == pytest.approx(256 * cs / ci, rel=1e-6)
+
+
+def test_ratio_seventh_unit_and_strays_count(tmp_path):
+    figures, netlist = ratio_files(tmp_path, cs_units=7, strays=[("cl", "cr", "1e-12"), ("cl", "vg", "1e-12")])
+    parts = measure.step_ratio(measure.read_figures(figures), *measure.cell_parts(netlist))
+    assert parts["cs_units"] == 7
+    assert parts["step_parts_code"] == pytest.approx(256 * (7 * 9.245 + 1000) / (256 * 9.245), rel=1e-6)
+
+
+def test_ratio_direct_coupling_taken_out_not_added(tmp_path):
+    # the p1 run's direct charge lowers the step; swapping the p1 runs (a negative direct
+    # charge) fails rather than raising it
+    more = RATIO | {"d_f": 3.1e-15}
+    parts = measure.step_ratio(measure.read_figures(ratio_files(tmp_path, more)[0]), *measure.cell_parts(tmp_path / "cells.spice"))
+    assert parts["step_code"] == pytest.approx(256 * 58.7 / 2633.6, rel=1e-6)
+    swapped = RATIO | {"d_f": 0.1e-15, "e_f": 1.3e-15}
+    with pytest.raises(measure.WaveError):
+        measure.step_ratio(measure.read_figures(ratio_files(tmp_path, swapped)[0]), *measure.cell_parts(tmp_path / "cells.spice"))
+
+
+@pytest.mark.parametrize("change", [{"b_f": 62e-15}, {"c_f": -2633.6e-15}, {"unit_f": 0.0}])
+def test_ratio_needs_positive_capacitance(tmp_path, change):
+    figures, netlist = ratio_files(tmp_path, RATIO | change)
+    with pytest.raises(measure.WaveError):
+        measure.step_ratio(measure.read_figures(figures), *measure.cell_parts(netlist))
+
+
+def test_ratio_needs_both_capacitors(tmp_path):
+    figures, netlist = ratio_files(tmp_path, cs_units=0)
+    with pytest.raises(measure.WaveError):
+        measure.step_ratio(measure.read_figures(figures), *measure.cell_parts(netlist))
+    with pytest.raises(measure.WaveError):
+        measure.cell_parts(netlist, cell="sampler")
+
+
+@pytest.mark.parametrize("text", ["a_f 1e-15\nb_f 0\nc_f 2e-12\n", "a_f 1e-15\nb_f x\nc_f 2e-12\nunit_f 9e-15\n",
+                                  "a_f 1e-15\na_f 2e-15\nb_f 0\nc_f 2e-12\nunit_f 9e-15\n", "a_f 1e-15 2\n"])
+def test_ratio_garbled_figures_fail(tmp_path, text):
+    path = tmp_path / "scint_ratio.txt"
+    path.write_text(text)
+    with pytest.raises(measure.WaveError):
+        measure.read_figures(path)
+
+
+def test_spice_numbers():
+    assert measure.spice_number("1.5f") == pytest.approx(1.5e-15)
+    assert measure.spice_number("2e-15") == pytest.approx(2e-15)
+    assert measure.spice_number("3p") == pytest.approx(3e-12)
+    assert measure.spice_number("1meg") == pytest.approx(1e6)
+    assert measure.spice_number("4.2fF") == pytest.approx(4.2e-15)
+    with pytest.raises(measure.WaveError):
+        measure.spice_number("f1")
+
+
+def test_ratio_main(tmp_path, capsys, monkeypatch):
+    figures, netlist = ratio_files(tmp_path)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert measure.main(["scint_ratio", str(figures)]) == 1
+    assert measure.main(["scint_ratio", str(tmp_path / "absent.txt"), "--netlist", str(netlist)]) == 1
+    assert measure.main(["scint_ratio", str(figures), "--netlist", str(tmp_path / "absent.spice")]) == 1
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert measure.main(["scint_ratio", str(figures)]) == 0
+    out = capsys.readouterr().out
+    assert f"step_code = {256 * 60.5 / 2633.6:.5f}" in out and "cs_units = 6" in out and "cl-vg 1.2000" in out

@@ -77,10 +77,11 @@ def pulses(intervals):
     return lambda when: sample(points, when)
 
 
-def write_start_wave(path, vtri_c_1=0.09, vtri_c0=0.1, vref=1.2, vstart=0.1, taus=None):
+def write_start_wave(path, vtri_c_1=0.09, vtri_c0=0.1, vref=1.2, vstart=0.1, taus=None, kick=0.0):
     """Generator start: vref ramps in 1 us, gen_en rises at 6.3 us, irst falls at 7.3 us;
     samples at 5.45, 6.45, 7.45 (c-1) and 8.45 us (c0); each tap approaches its level with
-    its own time constant from t = 0."""
+    its own time constant from t = 0; vcmw jumps by `kick` (V) from gen_en's edge on, as
+    the edge's coupling moves it."""
     import math
     taus = taus or {"vcmi": 0.3e-6, "vcmw": 0.5e-6, "vstart": 0.05e-6}
     finals = {"vcmi": 0.606, "vcmw": 0.6, "vstart": vstart}
@@ -89,7 +90,8 @@ def write_start_wave(path, vtri_c_1=0.09, vtri_c0=0.1, vref=1.2, vstart=0.1, tau
     irst = pulses([(0.0, 7.3e-6)])
 
     def tap(name):
-        return lambda when: finals[name] * (1 - math.exp(-when / taus[name]))
+        jump = kick if name == "vcmw" else 0.0
+        return lambda when: finals[name] * (1 - math.exp(-when / taus[name])) + (jump if when > 6.3e-6 else 0.0)
 
     def tri(when):
         return 0.0 if when < 6.3e-6 else (0.606 if when < 7.3e-6 else (vtri_c_1 if when < 8.2e-6 else vtri_c0))

@@ -233,3 +233,47 @@ The first array ran the met2 vss strips that join the dummy rows straight under 
 capm. DRC allowed it, but the array's layout test (no met1 or met2 under any capm, so that no
 line couples into a plate from below) failed. The strips now run outside the dummy rows, with
 the dummies' pads extended to reach them.
+
+## Integrator layout: via4 over the top plates, and cr shorted to vg
+
+Magic reported "MiM cap contact width < 0.32um" 3,668 times in the first drawn integrator: a
+via4 placed over the capm displaced the via3 top-plate contacts, which share Magic's met4
+plane. The via4 now sits on a met4 tab east of the capm. Then the Ci units in the rows that
+hold Cs put their via4 onto the cr met5 strip and shorted Cs's top plates to vg; those units
+keep the pad without the cut, so every tile stays alike.
+
+## Integrator layout: cr beside the switch gates
+
+cr coupled 2.3 fF to p1r, 1.6 fF to p2r and 1.7 fF to irt: its columns ran 16 um beside those
+gate columns to a distant track. cr's track now sits nearest the NMOS row, and each coupling is
+0.13 to 0.20 fF.
+
+## Integrator layout: a via2 off the grid (KLayout via2.1a_b)
+
+A via2 came out 0.205 um wide: its centre was off the 5 nm grid and the two edges rounded in
+different directions. The script's square() now snaps the centre and draws an exact half-size.
+
+## Integrator step: a bench that counted a coupling that cancels over a clock
+
+The first step bench (benches/blocks/scint_ratio.sp) took the charge that cl's swing puts into
+vg in p2 as Cs. That counts cl's direct coupling into vg (1.2 fF on the drawn cell), which cl's
+swing back in the next p1 takes out again: the OTA holds vg in both phases. The drawn array's
+island size had been chosen on that figure (6.001 codes), while the whole circuit's turn run
+(benches/blocks/gen_step.sp, tt, nominal devices) read 5.64 to 5.98 codes with the drawn
+integrator against 5.90 to 5.98 with its schematic, and vtri moved by 0.84 mV during p1. The
+bench now also runs p1 with cl following vref and takes that direct charge out. Three layouts
+on the corrected figure (tt): the island 0.05 um inside its tile's edge, 5.887 (5.864 to 5.905
+over the four corners); grown 0.2 um past it, 5.925; grown 0.5 um, 5.965, where co's sheet no
+longer encloses the neighbouring units' via2 (KLayout via2.4_a, Magic met2.2) and ff_hot read
+5.957. The row scint_step stays open in signoff/pending with the first layout; the mismatch is
+structural: the fringe of Cs's driven bottom plate goes to its Ci neighbours' vg, where it
+cancels, while the same fringe of a Ci unit goes from co to vg, where it counts.
+
+## Generator start: the taps judged against a level the enable's edge had already kicked
+
+With the drawn integrator, gen_tap_settle read 4.80 us at tt with the pin at 0 V, over its
+4 us limit, while vcmw had been within 0.1 LSB since 3.6 us. The start measure took each tap's
+settled level at gen_en's half-supply crossing, and the edge had by then coupled +0.36 mV into
+vcmw. The level is now read where
+gen_en's edge begins (the last sample within 10 % of its rest level), and the figure is 2.81 us
+(3.09 us with the pin at 1.2 V) on the same run.
