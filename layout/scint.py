@@ -168,20 +168,25 @@ def to_track(column, y):
 # plate with a via2 tab on its west side, a met2 tile under it (co for ci, an island of cl for
 # cs), and above it a met5 row strip (vg, or cr on the rows that hold cs). Every ci and cs tile
 # is drawn alike, so the fringe that a tile gives its neighbours is what it takes from them;
-# D is a dummy (both plates on vss), I a ci unit, S a cs unit
+# D is a dummy (both plates on vss), I a ci unit, S a cs unit. A ci unit's bottom-plate fringe
+# to its neighbours' top plates is co-vg and counts; a cs unit's to a ci neighbour is cl-vg,
+# which cl's swing puts into vg in p2 and takes out in p1, so it does not count. Cs is one
+# block of 3 x 2 about the array's centre (the common centroid kept): on its seven inner seams
+# each cs unit's fringe lands on another cs top plate, cr, and counts as a ci unit's does; its
+# ten outer faces carry the trim below
 UNITS = [
     "DDDDDDDDDDDDDDDDDDDDD",
     "DDIIIIIIIIIIIIIIIIIDD",
     "DIIIIIIIIIIIIIIIIIIID",
     "DIIIIIIIIIIIIIIIIIIID",
-    "DIIISIIIIISIIIIISIIID",
     "DIIIIIIIIIIIIIIIIIIID",
     "DIIIIIIIIIIIIIIIIIIID",
     "DIIIIIIIIIIIIIIIIIIID",
+    "DIIIIIIIISSSIIIIIIIID",
+    "DIIIIIIIISSSIIIIIIIID",
     "DIIIIIIIIIIIIIIIIIIID",
     "DIIIIIIIIIIIIIIIIIIID",
     "DIIIIIIIIIIIIIIIIIIID",
-    "DIIISIIIIISIIIIISIIID",
     "DIIIIIIIIIIIIIIIIIIID",
     "DIIIIIIIIIIIIIIIIIIID",
     "DDIIIIIIIIIIIIIIIIIDD",
@@ -194,14 +199,17 @@ TAB = CAPM + 0.5  # west edge of the bottom plate: via2 0.2 from capm
 STUB = 0.6  # met4 strip joining top plates in a column
 GAP2 = 0.3  # met2 between tiles of other nets
 # cs's met2 island, short of its tile's edge; co's sheet stops GAP2 - ISLAND past it. The
-# island takes the fringe of the met5 and top-plate edges above it. The extracted step a clock
-# is 5.86 to 5.91 codes, short of 6: part of the island's fringe goes to vg (cl-vg, 1.2 fF),
-# which cl's swing puts into vg and takes out again each clock, while ci's sheet under the same
-# edges couples co to vg (1.0 fF a unit), which counts. Islands grown to -0.2 and -0.5 gave
-# 5.93 and 5.96 at tt, and at -0.5 co's sheet no longer encloses the ci units' via2
+# island takes the fringe of the met5 and top-plate edges above it
 ISLAND = 0.05
 M5 = PITCH - 1.6  # met5 row strip, m5.2 apart
 VIA4 = CAPM + 0.55  # via4 centre east of the capm centre
+# cl-cr trim on each outer face of the cs block: the bottom plate and the top plate's met4 both
+# reach TRIM further out (west, the met4 only, over the via2 tab, 0.14 short of its edge), a
+# met3-met4 overlap of 0.04 fF in place of the 0.05 fF of fringe the face gives its ci
+# neighbour's vg. Measured (scint_ratio, tt): the block alone 5.956 codes, cl-vg 0.50 fF;
+# TRIM 0.2, 5.980; 0.36, 5.996, 5.996 to 5.997 over the four corners. The met3 stays 1.5 from
+# the neighbours' capm (Magic asks 1.34), the met4 0.49 from the west neighbour's via4 pad
+TRIM = 0.36
 
 ROWS, COLS = len(UNITS), len(UNITS[0])
 
@@ -232,6 +240,18 @@ def unit(col, row):
         box("m4", x - TAB, y - 0.25, x - CAPM, y + 0.25)
         square("via3", x - CAPM - 0.25, y, 0.2)
         return
+    if what == "S":
+        # the trim, on the faces that look onto a ci unit
+        for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            if kind(col + dx, row + dy) == "S":
+                continue
+            if dx:
+                box("m4", x + dx * CAPM, y - CAPM, x + dx * (CAPM + TRIM), y + CAPM)
+                if dx > 0:
+                    box("m3", x + PLATE, y - PLATE, x + PLATE + TRIM, y + PLATE)
+            else:
+                box("m4", x - CAPM, y + dy * CAPM, x + CAPM, y + dy * (CAPM + TRIM))
+                box("m3", x - PLATE, y + dy * PLATE, x + PLATE, y + dy * (PLATE + TRIM))
     # via4 on a tab east of the top plate: over the capm it would displace the via3 contacts
     box("m4", x + CAPM, y - 0.59, x + VIA4 + 0.59, y + 0.59)
     if what == "S" or "S" not in [kind(c, row) for c in range(COLS)]:

@@ -265,9 +265,17 @@ bench now also runs p1 with cl following vref and takes that direct charge out. 
 on the corrected figure (tt): the island 0.05 um inside its tile's edge, 5.887 (5.864 to 5.905
 over the four corners); grown 0.2 um past it, 5.925; grown 0.5 um, 5.965, where co's sheet no
 longer encloses the neighbouring units' via2 (KLayout via2.4_a, Magic met2.2) and ff_hot read
-5.957. The row scint_step stays open in signoff/pending with the first layout; the mismatch is
-structural: the fringe of Cs's driven bottom plate goes to its Ci neighbours' vg, where it
-cancels, while the same fringe of a Ci unit goes from co to vg, where it counts.
+5.957. The mismatch is structural: the fringe of Cs's driven bottom plate goes to its Ci
+neighbours' vg, where it cancels, while the same fringe of a Ci unit goes from co to vg, where
+it counts. Growing each Cs unit's met4 top plate in the spread layout (0.07 to 0.5 um) gave
+5.874 to 5.907: the met4 edge's fringe onto the met3 overhang is worth more, in Magic's rules,
+than the overlap that replaces it. Cs is now one 3 x 2 block at the array's centre, so that on
+its seven inner seams a Cs unit's fringe lands on another Cs top plate (cr) and counts, as a Ci
+unit's does (5.956 alone), and each of the block's ten outer faces carries a drawn met3-met4
+cl-cr overlap of about 0.04 fF in place of the fringe it gives its Ci neighbour's vg (TRIM in
+layout/scint.py: 0.2 um gave 5.980, 0.36 um 5.996). The row reads 5.9956 to 5.9970 over the
+four corners. The trim is tuned on Magic's rule-based capacitances, which are the same at all
+four corners; only the MIM unit moves between them.
 
 ## Generator start: the taps judged against a level the enable's edge had already kicked
 
