@@ -431,3 +431,111 @@ says otherwise.
        -0.04 to +0.43 mV (up to 0.09 LSB, the model's block runs of the CI run); the 0.5 LSB
        share belongs to the 2 LSB dc rows.
      - own row dc_steps_exact
+
+Review of the drawn DAC, sampler and integrator
+-----------------------------------------------
+
+The plan's drawn-core rows were revised as the cells were drawn: the DAC became two leaf
+cells (the capacitor array with the replica as its mirror image, and a switch row of nine
+slices) joined by the parent subcircuit in analog/cdac.sp, and the integrator's Cs became one
+3 x 2 block at the centre of Ci's array with a drawn cl-cr trim on its outer faces, its step
+judged a clock with cl's direct charge into vg taken out. The revised rows were reviewed once,
+from the specification and the revised plan alone, by reading, hand arithmetic and small
+scripts of the reviewer's own (L1 to L12); the reviewer ran nothing of the project's. The
+responses name the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - id
+     - failing case
+     - severity
+     - response
+     - covered by
+   * - L1
+     - The straps between the switch row and the array exist only in the core, which is not
+       drawn, so every whole-circuit run joined the two leaves with bare nets and lost the
+       bit lines' old estimated wire loads.
+     - fault
+     - The parent subcircuit (analog/cdac.sp) carries estimated strap loads, 16 to 40 fF a
+       bit line (0.12 fF a um over 130 to 330 um), until layout/core.py draws them.
+     - dc_steps_exact with them at ss_cold and ff_hot, 0 wrong codes (outside CI), and every
+       whole-circuit row in CI
+   * - L2
+     - Strap coupling to top or rep adds straight to a bit's weight: 0.1 LSB is about 0.9 fF,
+       9 to 18 um of strap beside top at minimum spacing. Settling costs bits 7 to 5 4 to 8 %
+       more tau.
+     - risk, for the core
+     - The array brings top and rep out on the edge away from the bit lines, so straps and
+       top need not run side by side; the core is to cross them at right angles only, over
+       a vss shield.
+     - not covered: the core is not drawn
+   * - L3
+     - A 0.1 % bowl moves a bit weight by up to 0.036 LSB if bit 7 takes the outermost
+       columns.
+     - risk
+     - Bit 7 takes columns 0, 2, 4, 6 and their mirrors, bit 6 columns 1 and 5, bit 5 column 3,
+       the rest the two centre columns: by hand, a 0.1 % bowl along x moves bit 7 by about
+       0.01 LSB.
+     - row dac_weight_error (signoff/cdac.toml), nominal devices; no gradient is simulated
+   * - L4
+     - The Cs block at the centre against spread units: a 0.1 % bowl gives -0.002 to -0.004
+       code of step; a linear gradient gives none.
+     - low
+     - Taken.
+     - not simulated
+   * - L5
+     - Unit mismatch of 0.1 to 0.3 % gives Cs/Ci a sigma of 0.0025 to 0.0074 code, past the
+       plan's 0.01-code line at 3 sigma once the unit's sigma passes 0.135 %.
+     - budget
+     - The plan's line is read as the row's 0.03 code; the whole circuit's steps hold 5.5 to
+       6.5 with mismatch.
+     - own rows gen_step_min and gen_step_max, 5 samples a corner
+   * - L6
+     - The trim is a fringe element whose value the extractor sets, not a 0.04 fF overlap; the
+       count of Ci's own edge faces was left out.
+     - fault of the plan's wording
+     - The trim was sized on the extracted figure (TRIM 0.36 um in layout/scint.py: 5.9956 to
+       5.9970 codes a clock at the four corners); the plan's 0.04 fF is an estimate.
+     - row scint_step (signoff/scint.toml), four corners
+   * - L7
+     - The trim against the fringe it stands in for, 10 % or 20 % apart over process: -0.002
+       to +0.020 code.
+     - low
+     - Taken.
+     - not simulated
+   * - L8
+     - The verdict rests on the extractor's fringe model: 0.18 % of step (0.011 code) for
+       each 0.01 fF a face that silicon differs by.
+     - risk
+     - Recorded in layout/scint.py and doc/failures.md. A vss fence round every unit (about
+       60 % more area) was not taken.
+     - not covered: no silicon
+   * - L9
+     - cl's coupling to vg does not cancel at a turn or at reset: each turn step is off by
+       Cf/Cu code.
+     - risk
+     - cl-vg is 0.50 fF with the block (1.18 fF spread), 0.05 code at a turn. The generator's
+       turn run measures the turn steps with the drawn cell.
+     - own rows gen_step_min and gen_step_max (steps through a turn)
+   * - L10
+     - A 3 x 2 block cannot sit at the centre of a 16 x 16 grid.
+     - minor
+     - The integrator's grid is 21 x 16 with a dummy ring: the block takes columns 9 to 11 and
+       the two middle rows, centred on the array.
+     - tests/test_layout_scint.py (symmetry)
+   * - L11
+     - The area budget predates the replica's 256 units and the dummy rings.
+     - budget
+     - Drawn so far: comparator 6,382, DAC array 16,655, switch row 6,623, sampler 726,
+       integrator 10,256 um2, 0.041 mm2 in all (LVS figures), before the OTA, bias and
+       dividers.
+     - area_um2 figures of the analog configurations
+   * - L12
+     - CPU time of the whole-circuit runs with extracted arrays, estimated under 10 % more.
+     - to measure
+     - Measured: one dc run at tt took 157 CPU-s with every drawn cell extracted and 136
+       without the switch row's extraction; the tri runs took 325 s each in CI against 184 to
+       227 before.
+     - README, CPU time

@@ -166,7 +166,8 @@ def to_track(column, y):
 # capacitor array
 # one unit a tile of PITCH: capm 2 x 2 (its top plate through via3 to met4), a met3 bottom
 # plate with a via2 tab on its west side, a met2 tile under it (co for ci, an island of cl for
-# cs), and above it a met5 row strip (vg, or cr on the rows that hold cs). Every ci and cs tile
+# cs), a via4 east of the top plate and above it a met5 row strip (vg; cr over the cs units
+# alone). Every ci and cs tile
 # is drawn alike, so the fringe that a tile gives its neighbours is what it takes from them;
 # D is a dummy (both plates on vss), I a ci unit, S a cs unit. A ci unit's bottom-plate fringe
 # to its neighbours' top plates is co-vg and counts; a cs unit's to a ci neighbour is cl-vg,
@@ -207,7 +208,8 @@ VIA4 = CAPM + 0.55  # via4 centre east of the capm centre
 # reach TRIM further out (west, the met4 only, over the via2 tab, 0.14 short of its edge), a
 # met3-met4 overlap of 0.04 fF in place of the 0.05 fF of fringe the face gives its ci
 # neighbour's vg. Measured (scint_ratio, tt): the block alone 5.956 codes, cl-vg 0.50 fF;
-# TRIM 0.2, 5.980; 0.36, 5.996, 5.996 to 5.997 over the four corners. The met3 stays 1.5 from
+# TRIM 0.2, 5.980; 0.36, 5.996, 5.996 to 5.997 over the four corners, and 6.011 to 6.016 once cr
+# left in met4 along the seam. The met3 stays 1.5 from
 # the neighbours' capm (Magic asks 1.34), the met4 0.49 from the west neighbour's via4 pad
 TRIM = 0.36
 
@@ -254,12 +256,15 @@ def unit(col, row):
                 box("m3", x - PLATE, y + dy * PLATE, x + PLATE, y + dy * (PLATE + TRIM))
     # via4 on a tab east of the top plate: over the capm it would displace the via3 contacts
     box("m4", x + CAPM, y - 0.59, x + VIA4 + 0.59, y + 0.59)
-    if what == "S" or "S" not in [kind(c, row) for c in range(COLS)]:
-        square("via4", x + VIA4, y, 0.8)
+    square("via4", x + VIA4, y, 0.8)
     for side in (1, -1):
         other = kind(col, row + side)
         edge = y + side * PITCH / 2
-        if what == "I" and other == "I":
+        if abs(edge - YSEAM) < 0.01:
+            # cr's met4 leaves along this seam: cs units reach it, ci units keep to their via4
+            if what == "S":
+                vline("m4", x, min(y, edge), max(y, edge), STUB)
+        elif what == "I" and other == "I":
             vline("m4", x, min(y, edge), max(y, edge), STUB)
         elif "S" in (what, other) and other in "IS":
             end = edge - side * GAP2 / 2
@@ -290,22 +295,34 @@ def array():
     vss = grown(tiles("D"), -GAP2 / 2) - grown(tiles("S"), GAP2 - ISLAND)
     for region in (co, cl, vss):
         top.shapes(index["m2"]).insert(region)
-    # met5 row strips over the active rows: cr on the rows with cs, out west to a via4 and
-    # down in met4; vg on the others, out west to its spine
-    x1, _ = centre(1, 0)
+    # met5 row strips over the active rows, vg out west to its spine; on the rows with cs a
+    # piece of cr over the cs units alone, m5.2 clear of its neighbours' via4 pads. A cr strip
+    # along the whole row took 40 fF of vg, and a stray on cr carries vcmw - vg into vg every
+    # clock: the walk
     x2, _ = centre(COLS - 2, 0)
     rows = [row for row in range(ROWS) if "S" in [kind(col, row) for col in range(COLS)]]
     for row in range(1, ROWS - 1):
         _, y = centre(0, row)
-        if row in rows:
-            hline("m5", y, XCR - 0.8, x2 + PITCH / 2 + 0.4, M5)
-            via4(XCR, y)
-        else:
-            hline("m5", y, XVG, x2 + PITCH / 2 + 0.4, M5)
+        east = x2 + PITCH / 2 + 0.4
+        west = XVG
+        for col in range(COLS):
+            if kind(col, row) == "S" and kind(col - 1, row) != "S":
+                xa, _ = centre(col, row)
+                wa = xa - PITCH + VIA4 + 0.8 + 1.6
+                hline("m5", y, west, wa - 1.6, M5)
+            if kind(col, row) == "S" and kind(col + 1, row) != "S":
+                xb, _ = centre(col, row)
+                west = xb + VIA4 + 0.8
+                hline("m5", y, wa, west, M5)
+                west += 1.6
+        hline("m5", y, west, east, M5)
     _, ytop = centre(0, ROWS - 2)
     vline("m5", XVG, YVG - 0.8, ytop + M5 / 2, 1.6)
     _, yhigh = centre(0, max(rows))
-    vline("m4", XCR, YCR, yhigh + 0.6, 1.2)
+    # cr: met4 along the seam between the cs rows, from the cs columns' stubs out west, and down
+    xs = [centre(col, 0)[0] for col in range(COLS) if "S" in (kind(col, max(rows)), kind(col, min(rows)))]
+    hline("m4", YSEAM, XCR - CRW / 2, max(xs) + STUB / 2, CRW)
+    vline("m4", XCR, YCR - 0.2, YSEAM + CRW / 2, CRW)
     # cl: met1 under the co sheet, along each row's cs units and down to the block
     for row in rows:
         found = [col for col in range(COLS) if kind(col, row) == "S"]
@@ -337,13 +354,16 @@ def array():
 # cl's switches sit at the east end under cl's descent, clear of vg and cr
 SDL = 0.68
 GAP = 0.8
-INVERTERS = [("p1b", "p1", "p1r", "p1b"), ("p1c", "p1r", "p1d", "p1c"), ("p1e", "p1d", "p2b", "p2"),
-             ("p2r", "p2b", "p2c", "p2r"), ("p2d", "p2c", "p2e", "p2d"), ("dirb", "dir", "dirt", "dirb"),
-             ("irb", "irst", "irt", "irb"), ("genb", "gen_en", "irg", "irgb")]
+# irg's inverter and its nand lead the logic, beside XSrv: leaving reset, XSsn joins out to co
+# an inverter before irg opens XSrv, and Ci loses charge while both conduct. At the row's far
+# end irg and irgb took 31 fF of wire and held the start level 0.85 code high at ff_hot
+INVERTERS = [("irg", "irgb", "genb", "gen_en"), ("p1b", "p1", "p1r", "p1b"), ("p1c", "p1r", "p1d", "p1c"),
+             ("p1e", "p1d", "p2b", "p2"), ("p2r", "p2b", "p2c", "p2r"), ("p2d", "p2c", "p2e", "p2d"),
+             ("dirb", "dir", "dirt", "dirb"), ("irb", "irst", "irt", "irb")]
 # w, l, lvt, source/drain nets west to east, gate nets
 P_CO = [(4, 0.35, True, ["out", "co"], ["irt"])]  # XSsp
 P_LOGIC = [(0.84, 0.15, False, [a, "vdd", c], [b, d]) for a, b, c, d in INVERTERS]
-P_LOGIC += [(0.84, 0.15, False, ["irgb", "vdd", "irgb"], ["irst", "gen_en"])]  # XMigc, XMigd
+P_LOGIC.insert(1, (0.84, 0.15, False, ["irgb", "vdd", "irgb"], ["irst", "gen_en"]))  # XMigc, XMigd
 P_CL = [(1, 0.35, True, ["cl", "ra", "vref", "rb", "cl"], ["p1e", "dirb", "dirt", "p2e"])]  # XSr1a, XSr1b, XSr2b, XSr2a
 N_VG = [
     (0.84, 0.15, ["vcmw", "cr"], ["p1r"]),  # XSc1
@@ -355,7 +375,7 @@ N_VG = [
 ]
 N_CO = [(2, 0.15, ["out", "co"], ["irb"]), (0.84, 0.15, ["co", "vstart"], ["irt"])]  # XSsn, XSrs
 N_LOGIC = [(0.42, 0.15, [a, "vss", c], [b, d]) for a, b, c, d in INVERTERS]
-N_LOGIC += [(0.84, 0.15, ["irgb", "ig", "vss"], ["irst", "gen_en"])]  # XMiga, XMigb
+N_LOGIC.insert(1, (0.84, 0.15, ["irgb", "ig", "vss"], ["irst", "gen_en"]))  # XMiga, XMigb
 N_CL = [(0.5, 0.15, ["cl", "ga", "vss", "gb", "cl", "vss"], ["p1d", "dirb", "dirt", "p2d", "irt"])]  # XSg1a, XSg1b, XSg2b, XSg2a, XSg3
 PORTS_P = ["vref", "p1", "p2", "dir", "irst", "gen_en"]
 PORTS_N = ["vcmw", "vstart", "out"]
@@ -511,6 +531,8 @@ def block():
 
 AX, AY = 0.0, 0.0
 XVG, XCR = AX - 7.6, AX - 4.0  # vg's met5 spine, cr's met4 descent
+CRW = 0.3  # cr's met4, 0.85 from the top plates on either side of the seam
+YSEAM = AY + (max(row for row in range(ROWS) if "S" in [kind(col, row) for col in range(COLS)]) - 0.5) * PITCH
 XCL = centre(16, 0)[0] + 0.9  # cl's met1 descent under the co sheet
 XCO = centre(2, 0)[0] + 0.9
 XSS = centre(COLS - 1, 0)[0] + 0.1

@@ -285,3 +285,30 @@ settled level at gen_en's half-supply crossing, and the edge had by then coupled
 vcmw. The level is now read where
 gen_en's edge begins (the last sample within 10 % of its rest level), and the figure is 2.81 us
 (3.09 us with the pin at 1.2 V) on the same run.
+
+## Generator rows with the drawn integrator extracted
+
+With the integrator drawn and extracted in the whole-circuit runs, three generator rows that
+held on its schematic missed (CI run of commit 0953c8f and runs outside CI): start_level 22.45
+codes at ff_hot (at most 22), gen_walk 0.097 code a step at ff_hot sample 2 (at most 0.08) and
+gen_tap_settle 4.22 us at ss_hot with the pin at 1.2 V (at most 4 us). Removing groups of
+extracted capacitors from copies of the netlist (outside the project) found the causes.
+- start_level: at the end of reset XSsn (gate irb, one inverter after irst) joins out to co
+  before XSrv (gate irg, two gates after irst) opens, and Ci loses charge while both conduct;
+  the wiring on irg and irgb (17 and 14 fF) slowed irg. With irg's inverter and gate placed
+  first in the logic rows, beside XSrv, irg carries 10 fF and the start level is 21.95 at
+  ff_hot and 21.21 to 21.27 at ss_hot.
+- gen_walk: cr carries (vcmw - vg) of charge into vg every clock through every capacitance
+  beside Cs, so the OTA's offset under mismatch spreads the walk in proportion to cr's total.
+  cr's met5 strips ran over the Ci units of the Cs rows (cr-vg 40 fF, cr 62 fF of strays).
+  cr now leaves the block in met4 along the seam between the two Cs rows, with met5 over the
+  Cs units only: cr-vg 11.4 fF, cr 28.4 fF, and the walk 0.022 to 0.0835 over five samples at
+  ff_hot, centred at 0.053 against the 0.03 designed; the centre's cause is not found. Placing
+  vstart's track between vcmw and p1r gave 0.0217 to 0.0833 and moved the start level to
+  22.00, and was taken back. The row stays open in signoff/pending.
+- gen_tap_settle: with the pin at 1.2 V, out and co drift to about 1.08 V during the supply
+  ramp; when irst's switches pull co to vstart, Ci drags vg, and vcmw through XSh, down, and
+  vcmw recovers with a time constant set mostly by Ci. The drawn Ci is 11 % above its units
+  (co-vg fringe, about 1 fF a unit, part of every tile and of the step ratio); with every
+  stray on vg, co, cr and vcmw removed from the extracted netlist the figure is still 4.03 us.
+  The row stays open in signoff/pending with 4.25 us.
