@@ -21,7 +21,7 @@ generator's own taps vcmi, vcmw and vstart. The controller is synthesisable Syst
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V, analog and logic |
-| vref | analog in | 1.2 V reference; must be valid 4 us before rst_n or test rises |
+| vref | analog in | 1.2 V reference; must be valid 4.3 us before rst_n or test rises (4 us once gen_tap_settle is met) |
 | vin | analog in | input, 0 to vref |
 | clk | in | 10 MHz |
 | rst_n | in | reset, asserted low asynchronously, released on the clock |
@@ -99,38 +99,42 @@ comparator decides.
 
 Timing requirements for the tester:
 
-- vref must be valid 4 us before rst_n or test rises, so that vcmi, vcmw and vstart settle
-  within 0.1 LSB before the triangle's first step (design review D4; row gen_tap_settle).
+- vref must be valid 4.3 us before rst_n or test rises, so that vcmi, vcmw and vstart settle
+  within 0.1 LSB before the triangle's first step (design review D4; row gen_tap_settle,
+  which asks 4 us and reads 4.24 us at ss_hot with the pin at 1.2 V with the drawn integrator
+  extracted, CI run of commit bb5464e; open in signoff/pending).
 - A low on test must last at least two clocks. A shorter low can fall between two samples
   of the synchroniser, and the old verdict then stays (design review E5).
 - The verdict is read while bist_done = 1.
 
 ## Results
 
-Every figure in this table is from the CI run of commit 2fd4c7d (`.ci/run` on a clean
-clone; `signoff run signoff/nintri.toml` and `signoff run signoff/comparator.toml`, whose
-tables are build/signoff/NAME/spec/table.md). The corners are tt (1.8 V, 27 C), ss_cold
-(1.71 V, -40 C), ss_hot (1.71 V, 110 C) and ff_hot (1.89 V, 110 C), the slow corners with
-high and the fast corner with low resistors and capacitors. The comparator is simulated from
-its extracted layout (capacitance) in every run that holds it; the other blocks from their
+Every figure in these tables is from the CI run of commit bb5464e (`.ci/run` on a clean
+clone with an empty HOME; `signoff run` on signoff/nintri.toml and on the configurations of
+the drawn cells, whose tables are build/signoff/NAME/spec/table.md). The corners are tt (1.8
+V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 110 C) and ff_hot (1.89 V, 110 C), the slow
+corners with high and the fast corner with low resistors and capacitors. The comparator, the
+DAC (capacitor array and switch row), the sampler and the integrator are simulated from their
+extracted layouts (capacitance) in every run that holds them ("drawn cells extracted"); the
+OTA, the bias block, the dividers and the straps between the DAC's two cells from their
 schematics with estimated wire loads. Model figures come from the real-number model, whose
-parameters come from block runs at the same corner and mismatch sample. The margin is the
-distance from the worst figure to the nearest limit.
+parameters come from block runs at the same corner and mismatch sample on the same netlists.
+The margin is the distance from the worst figure to the nearest limit.
 
 | row | limit | worst figure (where) | margin | source |
 |---|---|---|---|---|
 | cmp_offset_sigma | at most 4 mV | 1.57 mV (ss_cold, 0.9 V in, sigma of 30 samples) | 2.43 mV | extracted |
-| dc_error_tt, dc_error | at most 2 LSB | 0 LSB (every corner) | 2 LSB | schematic, comparator extracted |
-| step_min_tt, step_max_tt | 5 to 7 codes | 5 to 6 (tt) | 0 | schematic, comparator extracted |
-| step_min | at least 5 codes | 5 (tt, ss_cold, ss_hot) | 0 | schematic, comparator extracted |
-| step_max | at most 7 codes | 6 (every corner) | 1 code | schematic, comparator extracted |
-| idd_conv | at most 200 uA | 23.2 uA (tt), analog part | 176.8 uA | schematic, comparator extracted |
-| ota_pm | at least 60 deg | 72.2 deg (ff_hot) | 12.2 deg | schematic |
+| dc_error_tt, dc_error | at most 2 LSB | 0 LSB (every corner) | 2 LSB | drawn cells extracted |
+| step_min_tt, step_max_tt | 5 to 7 codes | 5 to 6 (tt) | 0 | drawn cells extracted |
+| step_min | at least 5 codes | 5 (tt, ss_cold, ss_hot) | 0 | drawn cells extracted |
+| step_max | at most 7 codes | 6 (every corner) | 1 code | drawn cells extracted |
+| idd_conv | at most 200 uA | 27.8 uA (tt), analog part | 172.2 uA | drawn cells extracted |
+| ota_pm | at least 60 deg | 65.9 deg (ff_hot) | 5.9 deg | OTA schematic, integrator extracted |
 | bias_startup | at most 20 us | 3.6 us (ss_cold, 100 us ramp) | 16.4 us | schematic |
 | selftest_pass | at least 1 | 1 in 40 of 40 samples (10 a corner) | met in every sample | model |
-| model_agreement | at most 0.5 code | 0.091 (tt) | 0.41 code | model beside schematic |
-| dnl (stretch) | at most 0.3 LSB | 0.096 LSB (ss_cold, sample 3) | 0.204 LSB | model, 40 samples |
-| enob (stretch) | at least 7.6 bit | 7.96 bit (ff_hot, sample 6) | 0.36 bit | model, 40 samples |
+| model_agreement | at most 0.5 code | 0.091 (ss_hot) | 0.41 code | model beside the whole circuit |
+| dnl (stretch) | at most 0.3 LSB | 0.143 LSB (ff_hot, sample 2) | 0.157 LSB | model, 40 samples |
+| enob (stretch) | at least 7.6 bit | 7.96 bit (ff_hot, sample 3) | 0.36 bit | model, 40 samples |
 | logic_bench | 0 failed checks | 0 | | RTL around the model, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | RTL, Icarus |
 | flow_violations | 0 | 0 | | routed controller |
@@ -142,20 +146,27 @@ The project holds its own rows beside these:
 | row | limit | worst figure (where) | margin | source |
 |---|---|---|---|---|
 | cmp_offset_sigma_cm | at most 4 mV | 1.56 mV (ff_hot, 0.3 V in) | 2.44 mV | extracted, 30 samples, 0.3 and 0.6 V in |
-| dc_steps_exact | 0 wrong codes | 0 (every corner) | | schematic, comparator extracted |
-| sampler_toprep | at most 0.1 LSB | 0.062 LSB (ff_hot) | 0.038 LSB | schematic |
-| model_code_agreement | at most 1 code | 1 (tt, ss_cold, ss_hot) | 0 | model beside schematic |
-| model_start_agreement | -0.25 to 0.25 code | -0.046 (tt) to +0.023 (ss_hot) | 0.20 code | model beside schematic |
-| ota_gain_range | at least 40 dB | 42.7 dB (ff_hot, output at 0.08 V) | 2.7 dB | schematic |
+| dac_weight_error | at most 0.1 LSB | 0.026 LSB (ff_hot, bit 7) | 0.074 LSB | DAC extracted, nominal devices (signoff/cdac.toml) |
+| scint_step | 5.97 to 6.03 codes a clock | 6.0109 (ss_cold) to 6.0156 (ff_hot) | 0.014 code | integrator extracted (signoff/scint.toml) |
+| sampler_toprep, cell alone | at most 0.1 LSB | 0.090 LSB (ff_hot) | 0.010 LSB | sampler extracted, other cells schematic (signoff/sampler.toml) |
+| dc_steps_exact | 0 wrong codes | 0 (every corner) | | drawn cells extracted |
+| sampler_toprep | at most 0.1 LSB | 0.096 LSB (ff_hot) | 0.004 LSB | drawn cells extracted |
+| model_code_agreement | at most 1 code | 1 (ss_cold, ss_hot) | 0 | model beside the whole circuit |
+| model_start_agreement | -0.25 to 0.25 code | +0.003 (ss_cold) to +0.144 (ff_hot) | 0.11 code | model beside the whole circuit |
+| ota_gain_range | at least 40 dB | 42.7 dB (ff_hot, output at 0.08 V) | 2.7 dB | OTA schematic |
 | bias_current_cmp | 2.5 to 10 uA | 3.58 (ss_cold) to 7.21 uA (ff_hot), ramps of 1, 100 and 1000 us | 1.08 uA | schematic |
 | bias_current_ota | 2.5 to 10 uA | 3.56 (ss_cold) to 7.16 uA (ff_hot), ramps of 1, 100 and 1000 us | 1.06 uA | schematic |
-| gen_step_min | at least 5.5 codes | 5.83 (ss_hot, sample 2) | 0.33 code | schematic, 5 samples a corner |
-| gen_step_max | at most 6.5 codes | 6.02 (ff_hot, sample 2) | 0.48 code | schematic, 5 samples a corner |
-| gen_walk | -0.02 to 0.08 code a step | +0.006 to +0.067 (ff_hot) | 0.013 code | schematic, 5 samples a corner |
-| astep_min | at least 5.5 codes | 5.92 (ss_hot) | 0.42 code | schematic, comparator extracted |
-| astep_max | at most 6.5 codes | 5.99 (ff_hot) | 0.51 code | schematic, comparator extracted |
-| start_level | 20 to 22 codes | 21.08 (ss_hot) to 21.57 (ff_hot, pin at 1.2 V) | 0.43 code | schematic |
-| gen_tap_settle | at most 4 us | 3.69 us (ss_hot, pin at 1.2 V) | 0.31 us | schematic |
+| gen_step_min | at least 5.5 codes | 5.78 (ss_hot, sample 2) | 0.28 code | integrator extracted, 5 samples a corner |
+| gen_step_max | at most 6.5 codes | 6.08 (ff_hot, sample 1) | 0.42 code | integrator extracted, 5 samples a corner |
+| gen_walk | -0.02 to 0.08 code a step | +0.007 (ss_cold) to +0.084 (ff_hot, sample 2) | missed by 0.004 code | integrator extracted, 5 samples a corner; open in signoff/pending |
+| astep_min | at least 5.5 codes | 5.85 (ss_cold) | 0.35 code | drawn cells extracted |
+| astep_max | at most 6.5 codes | 5.98 (ff_hot) | 0.52 code | drawn cells extracted |
+| start_level | 20 to 22 codes | 21.20 (ss_hot) to 21.96 (ff_hot, pin at 1.2 V) | 0.04 code | integrator extracted |
+| gen_tap_settle | at most 4 us | 4.24 us (ss_hot, pin at 1.2 V) | missed by 0.24 us | integrator extracted; open in signoff/pending |
+
+Thin margins with the drawn cells: sampler_toprep at ff_hot (0.004 LSB), start_level at ff_hot
+(0.04 code) and scint_step (0.014 code). The two open rows are described in doc/failures.md
+("Generator rows with the drawn integrator extracted").
 
 The dc-steps row converts eight levels at the bottom, eight at the top and eight at the
 bottom again, then a quarter LSB either side of the 128, 64 and 192 transitions, and every
@@ -273,13 +284,51 @@ range -4.80 to +4.02 mV.
 
 ## Layout
 
+Five leaf cells are drawn (one klayout.db script each in layout/). Each passes KLayout's and
+Magic's DRC and an LVS match in its own configuration (signoff/comparator.toml,
+signoff/cdac.toml for the DAC's array and switch row, signoff/sampler.toml,
+signoff/scint.toml), and every whole-circuit run simulates its extracted netlist with
+capacitance. Areas are the LVS figures of the CI run named under Results: comparator 6,382
+um2, DAC array and replica 16,655 um2, DAC switch row 6,623 um2, sampler 726 um2, integrator
+10,256 um2, 0.041 mm2 in all. The OTA, the bias block and the dividers are not drawn; they and
+the straps between the DAC's two cells (estimated in analog/cdac.sp) are simulated with
+estimated wire loads.
+
 ![comparator layout](comparator_layout.png)
 
-The comparator (layout/comparator.py, 6382 um2) passes KLayout's and Magic's DRC and an LVS
-match in `signoff run signoff/comparator.toml`. The input pair is one diffusion of 16
-fingers in common centroid (A B B A) with dummies at the ends, the res_high_po loads are
-interleaved straight segments, and the StrongARM and SR latch are mirrored inside a guard
-ring. The other analog blocks are not drawn yet.
+The comparator: the input pair is one diffusion of 16 fingers in common centroid (A B B A)
+with dummies at the ends, the res_high_po loads are interleaved straight segments, and the
+StrongARM and SR latch are mirrored inside a guard ring.
+
+![DAC capacitor array and replica](cdac_array_layout.png)
+
+The DAC's capacitor array (left) and the replica (right), 2 x 2 um MIM units in two 16 x 16
+arrays with dummy rings, mirror images of each other. Bits 7, 6 and 5 take whole columns
+placed symmetrically about the centre (7 6 7 5 7 6 7 on each side), bits 4 to 0 and the
+terminating unit sit point-symmetric in the two centre columns, bit 0 and the terminating
+unit beside the centre. Top is one net of met4 straps over the capm only; each bottom plate
+drops to a met1 bit line in the channel beside its column, under a met2 vss shield, so no
+bit line runs under a top plate. The bit lines leave at the bottom, top and rep at the top.
+
+![DAC switch row](cdac_sw_layout.png)
+
+The DAC's switch row: nine slices, bot7 at the left to botd, each with its break-before-make
+logic and its three switches under its own output; the wide vref and vs switches are folded.
+
+![sampler layout](sampler_layout.png)
+
+The sampler: the top and replica switches as each other's mirror image about one vcm strip,
+top, vcm and rep leaving side by side at the top; the gate drivers below; the mux's fingers
+on shared vs strips at the bottom.
+
+![integrator layout](scint_layout.png)
+
+The integrator: Ci's 256 units round one 3 x 2 block of Cs's 6 units at the array's centre,
+inside a dummy ring. On the block's inner seams a Cs unit's bottom-plate fringe lands on
+another Cs top plate and counts with Cs, as a Ci unit's counts with Ci; on its ten outer
+faces a drawn cl-cr overlap stands in for the fringe that the face gives its Ci neighbour's
+vg, which cancels over a clock. cr leaves the block along its seam in met4; vg's spine runs
+down the far side to a tapped bus flanked by vss. The switches and their drivers are below.
 
 ![controller layout](controller_layout.png)
 
@@ -290,4 +339,4 @@ clock, cmpclk is a generated clock on its output, and the flow times the ss_n40C
 ff_n40C_1v95 libraries with a 5 % derate.
 
 The PNGs of this page are made by `make plots` (doc/plots.py) from the runs named here, and
-doc/comparator_layout.png by `make doc/comparator_layout.png`.
+the layouts' by `make pngs`.
