@@ -158,7 +158,8 @@ are in doc/design_review.rst, and the design failures met in doc/failures.md.
 
 signoff/pending lists what is not met or not built, and CI prints it. At this commit it holds
 gen_walk and gen_tap_settle, missed with the drawn integrator extracted after three recorded
-layouts each (doc/failures.md).
+layouts each (doc/failures.md), and the start level at the crossing ff_cold_hv (22.056
+codes, `make crossings`, doc/corners.md), met at CI's four corners.
 
 ## Layout
 

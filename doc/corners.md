@@ -20,7 +20,45 @@ current and high capacitors the heaviest loads, on switches whose one half is sl
 slow-and-cold case with low passives is ss_cold_rclo. The two fast crossings in supply and
 temperature keep the low passives of the fast corner. All crossings hold vref at 1.2 V.
 
-## Runs
+## Runs on the drawn cells
+
+`make crossings` and `make tri-mc` on the circuits of commit db90875 (the same circuits as
+the CI run of bb5464e: comparator, DAC array and switch row, sampler and integrator
+extracted, the other blocks on their schematics), run on 2026-12-23 outside CI, with the two
+targets side by side. The target `make crossings` ended in an error, as it must when a row
+outside signoff/pending is missed: start_level at ff_cold_hv. gen_tap_settle, open in
+signoff/pending, missed at three crossings too.
+
+| crossing | offset sigma (10 samples) | ota_pm | gain_min | start level (pin 0 / 1.2 V) | tap settling (pin 1.2 V) | generator step min / max, walk (nominal) |
+|---|---|---|---|---|---|---|
+| ff_cold_hv | 1.31 mV | 66.1 deg | 55.7 dB | 22.055 / **22.056** (missed, at most 22) | 2.19 us | 5.892 / 6.054, +0.040 |
+| ff_hot_lv | 1.24 mV | 65.7 deg | 42.6 dB | 21.651 / 21.656 | 2.40 us | 5.870 / 6.055, +0.046 |
+| ss_cold_rclo | 1.27 mV | 66.0 deg | 55.9 dB | 21.91 | 2.19 us | 5.900 / 6.052, +0.038 |
+| ff_hot_rchi | 1.32 mV | 73.2 deg | 45.2 dB | 21.37 | **4.36 us** (missed, open) | 5.804 / 6.054, +0.038 |
+| sf_cold | 1.37 mV | 72.6 deg | 57.7 dB | 21.68 | **4.09 us** (missed, open) | 5.827 / 6.042, +0.031 |
+| fs_cold | 1.29 mV | 72.8 deg | 57.7 dB | 21.46 | **4.16 us** (missed, open) | 5.827 / 6.051, +0.032 |
+
+bias_startup (at most 20 us) and the bias currents (2.5 to 10 uA) were met at every crossing:
+3.2 to 3.7 us at the slow ramps, 3.51 to 7.07 uA. The whole-circuit self-test at
+ff_hot_rchi, the target's worst crossing, read c0..c11 with steps 5 to 6, analog steps 5.84 to
+5.88 codes, start level 21.23, and the model beside it within one code (model_start_agreement
++0.110 code).
+
+`make tri-mc` (ss_cold, 5 fixed-seed mismatch samples and the nominal run): steps 5 to 6 in
+every sample (rows tri_step_min_mc and tri_step_max_mc met), analog steps 5.83 to 5.91 codes,
+start level 21.53 to 21.84 codes.
+
+The start level at ff_cold_hv is 0.056 code over its limit. The cause found with the drawn
+integrator (doc/failures.md, "Generator rows with the drawn integrator extracted") is that at
+the end of reset the series switch joins out to co before the unity-gain switch opens; the
+drawn layout's order of the two drivers brought ff_hot from 22.45 to 21.96, and the fast, cold,
+high-supply crossing is still over. It stands in signoff/pending as the project's own row
+crossings:start_level:ff_cold_hv.
+
+The tables below are the earlier runs on the schematics, with only the comparator drawn.
+
+## Earlier runs, comparator drawn
+
 
 Every figure below is ngspice on the schematic with the comparator's extracted layout, on
 the circuits of commit 2fd4c7d, run on 2026-12-23 outside CI by
@@ -54,7 +92,7 @@ below replace them.
 CPU time, user time of the runs above with up to eight runs side by side: tri 204 to 265 s
 a crossing, dc_steps about 4 minutes a crossing, gen_step and start well under a minute.
 
-## Comparator offset
+### Comparator offset
 
 Sigma of the first 10 fixed-seed samples at each crossing, with the bias block's own
 current, at 0.9 V in (row cmp_offset_sigma: sigma at most 4 mV over 30 samples, judged on
@@ -72,7 +110,7 @@ the extracted layout at the four corners).
 The sigma stays within 1.24 to 1.37 mV at every crossing, against 1.52 to 1.57 mV over 30
 samples at the four corners.
 
-## OTA
+### OTA
 
 Phase margin and unity-gain frequency are the worst of the integrating and the reset loop;
 gain_min_db is the least open-loop gain over 0.08 to 1.2 V out (rows ota_pm, at least
@@ -91,7 +129,7 @@ The least phase margin is 71.9 deg at ff_hot_lv, the fast corner at the low supp
 least gain over the output range 42.5 dB there too, where the bias gives its highest
 current (7.0 uA).
 
-## Bias start-up
+### Bias start-up
 
 Settling time after vdd reaches 90 %, for supply ramps of 1 us, 100 us and 1 ms, and the
 two output currents at the end of the 100 us ramp (row bias_startup: at most 20 us on the
@@ -119,7 +157,7 @@ bias_startup fails. On an earlier circuit it never started at ss_cold or at the 
 crossings either, nor at ss_hot on the 1 us ramp, and started at the hot fast crossings at
 37 to 48 uA a branch, which the current rows catch; that scan was not repeated here.
 
-## Generator steps
+### Generator steps
 
 The analog generator through one turn on the real references and sampling load, in codes
 of vref/256 (rows gen_step_min, at least 5.5; gen_step_max, at most 6.5; gen_walk, -0.02 to
@@ -136,7 +174,7 @@ of vref/256 (rows gen_step_min, at least 5.5; gen_step_max, at most 6.5; gen_wal
 
 The steps stay within 5.84 to 6.00 codes and the walk within +0.033 to +0.035 code a step.
 
-## Start level
+### Start level
 
 The start bench converts the input pin at 0 or 1.2 V, then runs the preamble and samples
 c0 (rows start_level, 20 to 22 codes, and gen_tap_settle, at most 4 us).
@@ -153,7 +191,7 @@ c0 (rows start_level, 20 to 22 codes, and gen_tap_settle, at most 4 us).
 The slowest tap is vcmw, with the pin at 1.2 V, at the crossings with high resistors; the
 least margin is 0.26 us at ff_hot_rchi.
 
-## DC steps
+### DC steps
 
 The dc-steps deck at each crossing: full-scale steps both ways and levels a quarter LSB from
 a transition, nominal devices (row dc_steps_exact, 0 wrong codes).
@@ -170,7 +208,7 @@ a transition, nominal devices (row dc_steps_exact, 0 wrong codes).
 On the sampler and DAC of commit 27825cb the same deck gave 5 wrong codes at ff_hot_lv and
 2 at sf_cold (design review H2).
 
-## Self-test from reset
+### Self-test from reset
 
 Codes c0 to c11 of the whole circuit in test mode, the code steps, the analog steps (vtri
 at the sampling instants, in codes of vref/256) and vcm at c0 (rows step_min, at least 5,
@@ -191,7 +229,7 @@ crossing. The model beside it agrees within one code on every code (model_code_a
 and within 0.07 code on the start level. CROSS_WORST stays ff_hot_rchi, the crossing with
 the smallest analog step and start level.
 
-## Mismatch on the whole circuit
+### Mismatch on the whole circuit
 
 `make tri-mc` runs the whole-circuit self-test at ss_cold over 5 fixed-seed mismatch
 samples, outside CI (benches/blocks/blocks.toml, rows tri_step_min_mc and

@@ -297,7 +297,9 @@ extracted capacitors from copies of the netlist (outside the project) found the 
   before XSrv (gate irg, two gates after irst) opens, and Ci loses charge while both conduct;
   the wiring on irg and irgb (17 and 14 fF) slowed irg. With irg's inverter and gate placed
   first in the logic rows, beside XSrv, irg carries 10 fF and the start level is 21.95 at
-  ff_hot and 21.21 to 21.27 at ss_hot.
+  ff_hot and 21.21 to 21.27 at ss_hot. At the crossing ff_cold_hv it is still 22.056 (make
+  crossings); the order of the two switches itself, unity-gain switch open before the series
+  switch closes, is the fix still to make in analog/scint.sp.
 - gen_walk: cr carries (vcmw - vg) of charge into vg every clock through every capacitance
   beside Cs, so the OTA's offset under mismatch spreads the walk in proportion to cr's total.
   cr's met5 strips ran over the Ci units of the Cs rows (cr-vg 40 fF, cr 62 fF of strays).
