@@ -237,7 +237,7 @@ on the schematics: the extracted DAC switch row alone added 15 % to a dc run.
 | dc_steps | whole circuit, drawn cells extracted, 35.5 us, 30 conversions | not timed alone on these netlists; 321 s at tt on the schematics (b) |
 | tri | whole circuit, drawn cells extracted, 19.5 us, then the model's block runs and the model over c0..c11 | 329 s at tt; 293 (ff_hot) to 353 s (ss_cold) (c) |
 | model | offset search, .noise, DAC ac runs, preamble and integrator runs, then three model runs in Icarus | 34 s a sample on average, 40 samples (c) |
-| flow | the controller through the stock OpenROAD flow, two cores | about 3.5 minutes |
+| flow | the controller through the stock OpenROAD flow, two cores | 209 s in the CI run of commit 2fd4c7d (b); the controller has not changed |
 
 (a) User time of one `signoff sim signoff/nintri.toml dc --corner tt -j 1` on the circuits of
 commit 0953c8f (every drawn cell extracted, the integrator's first layout), with other runs
