@@ -235,23 +235,25 @@ on the schematics: the extracted DAC switch row alone added 15 % to a dc run.
 |---|---|---|
 | dc | whole circuit, drawn cells extracted, 13.5 us | 157 s at tt (a) |
 | dc_steps | whole circuit, drawn cells extracted, 35.5 us, 30 conversions | not timed alone on these netlists; 321 s at tt on the schematics (b) |
-| tri | whole circuit, drawn cells extracted, 19.5 us, then the model's block runs and the model over c0..c11 | 329 s at tt; 293 (ff_hot) to 353 s (ss_cold) (c) |
-| model | offset search, .noise, DAC ac runs, preamble and integrator runs, then three model runs in Icarus | 34 s a sample on average, 40 samples (c) |
+| tri | whole circuit, drawn cells extracted, 19.5 us, then the model's block runs and the model over c0..c11 | 327 s at tt; 321 (ff_hot) to 379 s (ss_cold) (c) |
+| model | offset search, .noise, DAC ac runs, preamble and integrator runs, then three model runs in Icarus | 30 s a sample on average, 40 samples (c) |
 | flow | the controller through the stock OpenROAD flow, two cores | 209 s in the CI run of commit 2fd4c7d (b); the controller has not changed |
 
 (a) User time of one `signoff sim signoff/nintri.toml dc --corner tt -j 1` on the circuits of
 commit 0953c8f (every drawn cell extracted, the integrator's first layout), with other runs
 beside it; 136 s with the switch row on its schematic. (b) The CI run of commit 2fd4c7d, with
 only the comparator drawn. (c) As the bench printed it (cpu_s) in the CI run of commit
-bb5464e, five configurations side by side. The tri run at tt is over the 5 CPU-minute budget
-(329 s, of which about 35 s are the model's block runs and the model): the budget was set on
+c220169, five configurations side by side. The tri run at tt is over the 5 CPU-minute budget
+(327 s, of which about 30 s are the model's block runs and the model): the budget was set on
 the schematics, and the extracted netlists cost the rest. dc_steps, not one of the two runs
 that the budget names, was over it on the schematics already.
 
-CI on commit bb5464e took 20 min 50 s on 8 cores, of which `make test` took 1246 s, and 153
-(150.3 user and 2.8 system) CPU-minutes in all (from `time` around `.ci/run` on a clean clone
-with an empty HOME), 2 % over the 150 CPU-minutes that CI aims at. The five configurations run
-side by side. A machine with fewer cores takes longer in proportion.
+CI on commit c220169 (the circuits of bb5464e, whose spec tables it repeats figure for
+figure) took 19 min 7 s on 8 cores, of which `make test` took 1143 s, and 142 (139.0 user and
+2.7 system) CPU-minutes in all (from `time` around `.ci/run` on a clean clone with an empty
+HOME), within the 150 that CI aims at. The run of bb5464e took 153 CPU-minutes with other
+design runs beside it. The five configurations run side by side. A machine with fewer cores
+takes longer in proportion.
 
 ## Files
 
