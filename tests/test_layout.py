@@ -1,38 +1,23 @@
-import pathlib
-import subprocess
-import sys
-
 import pytest
 
 db = pytest.importorskip("klayout.db")
 
-SCRIPT = pathlib.Path(__file__).parent.parent / "layout" / "comparator.py"
+from tests import drawn  # noqa: E402
+
 PORTS = {"inp", "inn", "cmpclk", "ib", "out", "vdd", "vss"}
 METALS = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20)}
 
 
 @pytest.fixture(scope="module")
 def layout(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("gds") / "comparator.gds"
-    subprocess.run([sys.executable, str(SCRIPT), str(gds)], check=True)
-    found = db.Layout()
-    found.read(str(gds))
-    return found
+    return drawn.build(tmp_path_factory, "comparator")
 
 
-def region(layout, number):
-    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*number)))
+region = drawn.region
 
 
 def test_every_port_labelled_once_on_its_metal(layout):
-    seen = []
-    for text_layer, metal in METALS.items():
-        shapes = region(layout, metal)
-        for shape in layout.top_cell().shapes(layout.layer(*text_layer)).each():
-            point = shape.text.trans.disp
-            assert shapes.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1, shape.text.string
-            seen.append(shape.text.string)
-    assert sorted(seen) == sorted(PORTS)
+    assert sorted(drawn.ports_on_their_metal(layout, METALS)) == sorted(PORTS)
 
 
 def test_loads_are_straight_equal_segments(layout):

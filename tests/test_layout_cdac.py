@@ -1,11 +1,12 @@
 import pathlib
 import runpy
-import subprocess
 import sys
 
 import pytest
 
 db = pytest.importorskip("klayout.db")
+
+from tests import drawn as shared  # noqa: E402
 
 SCRIPT = pathlib.Path(__file__).parent.parent / "layout" / "cdac_array.py"
 PORTS = ["top", "rep", "bot7", "bot6", "bot5", "bot4", "bot3", "bot2", "bot1", "bot0", "botd", "vss"]
@@ -15,11 +16,7 @@ CAPM, M1, M2, M3, M4 = (89, 44), (68, 20), (69, 20), (70, 20), (71, 20)
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("gds") / "cdac_array.gds"
-    subprocess.run([sys.executable, str(SCRIPT), str(gds)], check=True)
-    found = db.Layout()
-    found.read(str(gds))
-    return found
+    return shared.build(tmp_path_factory, "cdac_array")
 
 
 @pytest.fixture(scope="module")
@@ -34,19 +31,11 @@ def script(tmp_path_factory):
         sys.argv = argv
 
 
-def region(layout, number):
-    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*number)))
+region = shared.region
 
 
 def test_every_port_labelled_once_on_its_metal(drawn):
-    seen = []
-    for text_layer, metal in METALS.items():
-        shapes = region(drawn, metal)
-        for shape in drawn.top_cell().shapes(drawn.layer(*text_layer)).each():
-            point = shape.text.trans.disp
-            assert shapes.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1, shape.text.string
-            seen.append(shape.text.string)
-    assert sorted(seen) == sorted(PORTS)
+    assert sorted(shared.ports_on_their_metal(drawn, METALS)) == sorted(PORTS)
 
 
 def test_bit_ports_in_order_on_the_bottom_edge(drawn):

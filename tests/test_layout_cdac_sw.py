@@ -1,12 +1,9 @@
-import pathlib
-import subprocess
-import sys
-
 import pytest
 
 db = pytest.importorskip("klayout.db")
 
-SCRIPT = pathlib.Path(__file__).parent.parent / "layout" / "cdac_sw.py"
+from tests import drawn  # noqa: E402
+
 BOTS = ["bot7", "bot6", "bot5", "bot4", "bot3", "bot2", "bot1", "bot0", "botd"]
 INPUTS = ["b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "smp"]
 PORTS = set(BOTS + INPUTS + ["vs", "vref", "vdd", "vss"])
@@ -16,34 +13,18 @@ DIFF, POLY, LVTN, NWELL, PSDM = (65, 20), (66, 20), (125, 44), (64, 20), (94, 20
 
 @pytest.fixture(scope="module")
 def layout(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("gds") / "cdac_sw.gds"
-    subprocess.run([sys.executable, str(SCRIPT), str(gds)], check=True)
-    found = db.Layout()
-    found.read(str(gds))
-    return found
+    return drawn.build(tmp_path_factory, "cdac_sw")
 
 
-def region(layout, number):
-    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*number)))
+region = drawn.region
 
 
 def labels(layout):
-    found = {}
-    for text_layer in METALS:
-        for shape in layout.top_cell().shapes(layout.layer(*text_layer)).each():
-            found[shape.text.string] = (text_layer, shape.text.trans.disp)
-    return found
+    return drawn.labels(layout, METALS)
 
 
 def test_every_port_labelled_once_on_its_metal(layout):
-    seen = []
-    for text_layer, metal in METALS.items():
-        shapes = region(layout, metal)
-        for shape in layout.top_cell().shapes(layout.layer(*text_layer)).each():
-            point = shape.text.trans.disp
-            assert shapes.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1, shape.text.string
-            seen.append(shape.text.string)
-    assert sorted(seen) == sorted(PORTS)
+    assert sorted(drawn.ports_on_their_metal(layout, METALS)) == sorted(PORTS)
 
 
 def test_outputs_on_the_upper_edge_inputs_on_the_lower(layout):

@@ -1,12 +1,9 @@
-import pathlib
-import subprocess
-import sys
-
 import pytest
 
 db = pytest.importorskip("klayout.db")
 
-SCRIPT = pathlib.Path(__file__).parent.parent / "layout" / "sampler.py"
+from tests import drawn  # noqa: E402
+
 PORTS = {"vin", "vtri", "vs", "tsel", "smpt", "top", "rep", "vcm", "vdd", "vss"}
 METALS = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20)}
 DIFF, POLY, LVTN, NWELL = (65, 20), (66, 20), (125, 44), (64, 20)
@@ -15,34 +12,18 @@ WIRING = [(65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), 
 
 @pytest.fixture(scope="module")
 def layout(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("gds") / "sampler.gds"
-    subprocess.run([sys.executable, str(SCRIPT), str(gds)], check=True)
-    found = db.Layout()
-    found.read(str(gds))
-    return found
+    return drawn.build(tmp_path_factory, "sampler")
 
 
-def region(layout, number):
-    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*number)))
+region = drawn.region
 
 
 def labels(layout):
-    found = {}
-    for text_layer in METALS:
-        for shape in layout.top_cell().shapes(layout.layer(*text_layer)).each():
-            found[shape.text.string] = (text_layer, shape.text.trans.disp)
-    return found
+    return drawn.labels(layout, METALS)
 
 
 def test_every_port_labelled_once_on_its_metal(layout):
-    seen = []
-    for text_layer, metal in METALS.items():
-        shapes = region(layout, metal)
-        for shape in layout.top_cell().shapes(layout.layer(*text_layer)).each():
-            point = shape.text.trans.disp
-            assert shapes.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1, shape.text.string
-            seen.append(shape.text.string)
-    assert sorted(seen) == sorted(PORTS)
+    assert sorted(drawn.ports_on_their_metal(layout, METALS)) == sorted(PORTS)
 
 
 def test_top_and_rep_leave_side_by_side_about_vcm(layout):

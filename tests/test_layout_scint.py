@@ -1,11 +1,11 @@
 import importlib.util
 import pathlib
-import subprocess
-import sys
 
 import pytest
 
 db = pytest.importorskip("klayout.db")
+
+from tests import drawn  # noqa: E402
 
 SCRIPT = pathlib.Path(__file__).parent.parent / "layout" / "scint.py"
 PORTS = {"vref", "vcmw", "vstart", "vg", "out", "p1", "p2", "dir", "irst", "gen_en", "vdd", "vss"}
@@ -14,11 +14,7 @@ METALS = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20), (71, 5): (71,
 
 @pytest.fixture(scope="module")
 def layout(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("gds") / "scint.gds"
-    subprocess.run([sys.executable, str(SCRIPT), str(gds)], check=True)
-    found = db.Layout()
-    found.read(str(gds))
-    return found
+    return drawn.build(tmp_path_factory, "scint")
 
 
 @pytest.fixture(scope="module")
@@ -29,19 +25,11 @@ def script():
     return module
 
 
-def region(layout, number):
-    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*number)))
+region = drawn.region
 
 
 def test_every_port_labelled_once_on_its_metal(layout):
-    seen = []
-    for text_layer, metal in METALS.items():
-        shapes = region(layout, metal)
-        for shape in layout.top_cell().shapes(layout.layer(*text_layer)).each():
-            point = shape.text.trans.disp
-            assert shapes.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1, shape.text.string
-            seen.append(shape.text.string)
-    assert sorted(seen) == sorted(PORTS)
+    assert sorted(drawn.ports_on_their_metal(layout, METALS)) == sorted(PORTS)
 
 
 def test_units_all_alike(layout, script):
