@@ -314,3 +314,10 @@ extracted capacitors from copies of the netlist (outside the project) found the 
   (co-vg fringe, about 1 fF a unit, part of every tile and of the step ratio); with every
   stray on vg, co, cr and vcmw removed from the extracted netlist the figure is still 4.03 us.
   The row stays open in signoff/pending with 4.25 us.
+
+## DAC switch row: implant boxes too close (KLayout nsdm.1, psdm.1)
+
+The first drawn switch row had 55 nsdm.1 and 62 psdm.1 spacing errors in KLayout's deck
+(Magic's was clean): each device carried its own implant box, so across the 0.5 um gaps
+between devices the boxes were 0.25 um apart against 0.38, and devices of different widths
+left notches. Each slice's row now has one psdm box and one nsdm box over it.
