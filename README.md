@@ -128,7 +128,7 @@ read 249).
 
 The dc run's idd_ua is the analog part alone: the controller runs in Icarus and draws
 nothing from the deck's supply, so the flow bench prints its estimate (logic_idd_ua) and the
-datasheet sums the two, about 61 uA.
+datasheet sums the two, about 66 uA.
 
 The offset row holds a 30-sample sigma. `make offset-300` on commit 2fd4c7d gave 1.60 mV over
 300 fixed-seed samples at tt and 0.9 V in (extracted comparator, bias block's own current;

@@ -216,9 +216,9 @@ fails outside 17 to 254), and its mean step is 5.89 to 5.97 codes. A model run c
 
 | part | current at tt, 1.8 V, 27 C | source |
 |---|---|---|
-| analog, conversion mode, generator powered down | 23.2 uA | dc bench, transient on transistors |
+| analog, conversion mode, generator powered down | 27.8 uA | dc bench, transient on transistors, drawn cells extracted, CI run of commit bb5464e |
 | controller at 10 MHz, conversion mode | 37.9 uA (estimate) | flow bench, OpenROAD report_power on the routed controller, typical library |
-| total | about 61 uA, against 200 uA | sum |
+| total | about 66 uA, against 200 uA | sum |
 
 The controller's figure is an estimate. It takes the typical library, rst_n high, test low
 and cmp toggling every other clock, and lets OpenSTA propagate activity from those inputs;
